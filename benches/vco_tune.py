@@ -1,0 +1,133 @@
+"""VCO band search and control-voltage search at one corner, with the real clock buffer and loads."""
+
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import spice, vco_search  # noqa: E402
+
+TEMPLATE = """* VCO frequency at one band and control voltage
+.include "{header}"
+.include "{netlist}"
+@OPTIONS@
+
+* supplies, bias and controls
+vsup vdd 0 {{vdd}}
+vctl vctrl 0 @VCTRL@
+ibias_src ibias 0 10u
+vb0 band0 0 {{@BAND0@*vdd}}
+vb1 band1 0 {{@BAND1@*vdd}}
+vb2 band2 0 {{@BAND2@*vdd}}
+vb3 band3 0 {{@BAND3@*vdd}}
+
+xvco vdd 0 vctrl ibias band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 vco
+xbuf vdd 0 p1 n1 p2 n2 p3 n3 p4 n4 ck0 ck90 ck180 ck270 clk_buf
+
+* clock loads: latch 15 fF, mux 10 fF, divider and retiming 20 fF, wire estimate 10 fF each
+cload0 ck0 0 55f
+cload90 ck90 0 25f
+cload180 ck180 0 35f
+cload270 ck270 0 25f
+
+* start away from the latched state
+.ic v(p1)=0 v(n1)={{vdd}}
+
+.control
+tran 5p {tstop}n 0 5p
+meas tran t_first when v(ck0)={half} rise=1 td={settle}n
+meas tran t_last when v(ck0)={half} rise={cycles} td={settle}n
+if t_last > t_first
+  let freq_hz = {cycles_less}/(t_last - t_first)
+  print freq_hz
+  meas tran i_supply avg i(vsup) from=t_first to=t_last
+  let idd_a = -i_supply
+  print idd_a
+endif
+.endc
+.end
+"""
+
+
+def make_template(header, netlist, vdd, settle=4, cycles=13, tstop=34):
+    return TEMPLATE.format(header=header, netlist=netlist, half=f"{vdd / 2:.4f}", settle=settle,
+                           cycles=cycles, cycles_less=cycles - 1, tstop=tstop)
+
+
+LOOP_FILTER_OP = """* loop filter preset voltage
+.include "{header}"
+.include "{netlist}"
+vsup vdd 0 {{vdd}}
+ven vmid_en 0 {{vdd}}
+* vref follows vint without loading it
+evref vref 0 vint 0 1
+xlf vdd 0 vctrl vref vint vmid_en loop_filter
+.control
+op
+let vmid = v(vint)
+print vmid
+.endc
+.end
+"""
+
+
+def preset_voltage(header, netlist, vdd, folder):
+    if ".subckt loop_filter" not in Path(netlist).read_text().lower():
+        print("no loop_filter cell: vmid taken as 0.475*vdd", file=sys.stderr)
+        return 0.475 * vdd
+    values = spice.run(folder / "vmid.sp", LOOP_FILTER_OP.format(header=header, netlist=netlist))
+    (vmid,) = spice.need(values, "vmid", where="vmid.sp")
+    return vmid
+
+
+def moved_temperatures(temp):
+    if temp < 0:
+        return [85]
+    if temp > 50:
+        return [-40]
+    return [-40, 85]
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    template = make_template(header, netlist, vdd)
+
+    vmid = preset_voltage(header, netlist, vdd, folder)
+    print(f"vmid = {vmid:.4f}")
+
+    measure = vco_search.DeckMeasure(template, folder, tag="cal")
+    band = vco_search.band_search(measure, vmid)
+    print(f"band = {band}")
+    for code, vctrl in sorted(measure.table):
+        print(f"band {code} at {vctrl:.3f} V: {measure.table[(code, vctrl)] / 1e6:.2f} MHz", file=sys.stderr)
+
+    vctrl_cal, gain = vco_search.vctrl_search(measure, band, vmid)
+    print(f"vctrl_cal_v = {vctrl_cal:.4f}")
+
+    def moved(new_temp):
+        other = vco_search.DeckMeasure(template, folder, options=f".temp {new_temp}", jobs=1,
+                                       tag=f"t{new_temp}")
+        return vco_search.vctrl_search(other, band, vctrl_cal, slope=gain)
+
+    temps = moved_temperatures(temp)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(moved, temps))
+    for new_temp, (vctrl_moved, _) in zip(temps, results):
+        print(f"moved to {new_temp} C", file=sys.stderr)
+        print(f"vctrl_moved_v = {vctrl_moved:.4f}")
+
+    print(f"kvco = {100 * gain:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, KeyError, ValueError) as error:
+        print(f"vco_tune failed: {error}", file=sys.stderr)
+        sys.exit(1)

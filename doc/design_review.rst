@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second reading of the plan and the specification added
+three cases (R11 to R13). Each row gives the failing case, its severity, the fix, and the test or run
+that covers it. "Open" means the covering test is not built yet and the case stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - A transistor run that starts at the end of a 100 ppm pull is outside the loop's hold range
+       (0.25 MHz) and relaxes with a 2.5 us time constant, longer than the run, so slew reads 20 % low
+       and the loop can slip.
+     - blocking
+     - Start codes from block searches at the same corner, then a 40 ns open-loop run on the whole
+       netlist and one secant step of vint when the start is more than 20 ppm off. Slew is the mean of
+       a rising and a falling ramp.
+     - ``loop.start_ppm``, ``loop.vint_step_mv``, ``slew.offset_muis``
+     - runs
+   * - R2
+     - The peak-to-peak definition of jitter transfer puts 0.5 MUI/s at 1.77 MHz, on the 1.8 MHz limit.
+     - serious
+     - Transfer is taken at the modulation frequency (sine fit), 2.87 MHz per MUI/s.
+     - ``model.f3db_mhz`` and the transfer script's known-answer test
+     - open (model)
+   * - R3
+     - Integral charge per decision below switch charge injection moves the integral balance.
+     - serious
+     - C_int of 200 pF, integral output enabled one VCO cycle in nine at nine times... see cells;
+       dummy switches; Icp of 8 uA.
+     - ``cp_pulse.error_pct`` (project row cp_pulse_error)
+     - runs
+   * - R4
+     - The band-search point moves outside the VCO budget when a pass switch sits at mid-rail.
+     - serious
+     - Divider legs switched at the rails, midpoint wired to vint; search at the real preset.
+     - ``vco_tune.vmid``, rows vco_vctrl_cal and vco_vctrl_moved
+     - runs
+   * - R5
+     - A regular input pair can't follow vint at ss_1v62_m40.
+     - serious
+     - Folded cascode with a native nfet_03v3_nvt input pair.
+     - ``cp_amp_ac.follow_mv`` and ``cp_amp_ac.pm_deg`` at 0.5, 0.85 and 1.2 V
+     - runs
+   * - R6
+     - Power-up deadlock: no ring, no FSM clock, no preset.
+     - serious
+     - Preset is the FSM's reset state; the ring runs on every band at vctrl = 0 V.
+     - ``vco_start.start_ns`` from a supply ramp with vint at 0 V; ``cal_reset``
+     - partly open (FSM)
+   * - R7
+     - vint leakage during the 16 ms slew trim skews the trim and the handover.
+     - serious
+     - Up, down, down, up windows; re-pull after the trim; leakage measured and fed to the model.
+     - ``lf_hold.leak_pa`` (project row lf_leakage); ``cal_bench``
+     - partly open (FSM, model)
+   * - R8
+     - The whole-circuit transient may not fit CI.
+     - serious
+     - Two benches a corner, ``loop`` and ``slew``; the CPU time of a 50 ns slice sets ``minutes``.
+     - CPU times in the README; CI's wall time
+     - runs
+   * - R9
+     - Both lanes change together at the output mux, so dout carries runts.
+     - minor
+     - One lane passes a latch transparent on the opposite phase.
+     - ``loop.eye_ui``
+     - runs
+   * - R10
+     - The first trim step is 6.25 %.
+     - minor
+     - Budget reads 6.25 % at the lowest code.
+     - ``model.slew_muis``
+     - open (model)
+   * - R11
+     - A pathological line gives one decision every 10 VCO cycles; with an integral enable one cycle in
+       eight the decisions can all miss the enabled cycle, so a 74 kHz offset left by calibration is
+       never integrated and the line slips.
+     - serious
+     - Integral enable one VCO cycle in nine (a mod-9 sequence), which every residue of a 10-cycle
+       decision period meets.
+     - A full pathological line at both parities in the model
+     - open (model)
+   * - R12
+     - The temperature moves after calibration; Kvco, Icp and R drift, and the 3 dB point leaves
+       1.1 to 1.8 MHz although every row recalibrates at its own temperature.
+     - serious
+     - Budget the change of Kvco * Icp * R after the move within the slew window; a project row for the
+       model's 3 dB point at the opposite temperature with band and trim kept.
+     - Project row on ``model`` at the moved temperature
+     - open (model)
+   * - R13
+     - Data absent for seconds after calibration lets vint leak away, so the loop can't pull in when
+       data arrives and cal_done stays high.
+     - serious
+     - The FSM stays clocked in track, compares VCO/8 with the reference, and beyond 500 ppm drops
+       cal_done and repeats the frequency pull.
+     - A model run with data that arrives late
+     - open (FSM, model)
