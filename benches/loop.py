@@ -13,11 +13,11 @@ MAX_LATENCY = 40
 
 def main():
     run = whole.Run()
-    band, trim, vint = whole.start_codes(run)
+    codes = whole.start_codes(run)
 
     bits = pattern.line_bits(scrambled=550, stretch=300, tail=200)
     stop = len(bits) * whole.UI
-    time, wave = whole.locked_run(run, "loop", band, trim, vint, bits, stop)
+    time, wave = whole.locked_run(run, "loop", codes, bits, stop)
     level = run.vdd / 2
 
     # recovered clock against the ideal data clock
@@ -40,12 +40,18 @@ def main():
     window = time > ACQUIRE
     idd = -np.trapezoid(wave["isupply"][window], time[window]) / (time[window][-1] - time[window][0])
 
+    # decisions per input transition while locked
+    decided, _ = whole.decisions(time, wave, run.vdd)
+    decisions = np.count_nonzero((decided > first * whole.UI) & (decided < last * whole.UI))
+    changes = int(np.count_nonzero(np.diff(bits.astype(int))[first:last]))
+
     print(f"errors = {errors}")
     print(f"bits_checked = {len(received)}")
     print(f"latency_ui = {MAX_LATENCY - lag}")
     print(f"dj_ui = {dj:.4f}")
     print(f"eye_ui = {eye:.4f}")
     print(f"idd_ma = {idd * 1e3:.4f}")
+    print(f"decisions_per_transition = {decisions / changes:.3f}")
 
 
 if __name__ == "__main__":

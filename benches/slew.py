@@ -12,11 +12,9 @@ STOP = 0.8e-6
 
 
 def ramp(run, codes, sign):
-    band, trim, vint = codes
     bits = pattern.line_bits(scrambled=int(STOP / whole.UI) + 4, stretch=0)
     name = "rising" if sign > 0 else "falling"
-    time, wave = whole.locked_run(run, name, band, trim, vint, bits, STOP,
-                                  phase_ui=lambda t: sign * STEP_UI if t > STEP_AT else 0.0)
+    time, wave = whole.locked_run(run, name, codes, bits, STOP, step=(STEP_AT, sign * STEP_UI))
     edges = phase.crossings(time, wave["clk_out"], run.vdd / 2, "rise")
     clock = phase.clock_phase(edges, whole.PERIOD, whole.UI)
     return slew.ramp_slope(edges, clock, STEP_AT, STOP, step=sign * STEP_UI)

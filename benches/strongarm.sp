@@ -28,7 +28,7 @@ crn refn 0 0.3p
 
 xdut vdd vss clk inp inn outp outn strongarm
 
-* next stage: four gate loads on each output
+* next stage: four logic gate inputs on each output
 xlp1 lp1 outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln1 lp1 outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlp2 lp2 outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,7 +53,7 @@ xln8 ln4 outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 set num_threads=1
 tran 2p 12n
 
-* cycles 2 to 7 alternate in sign; each edge is timed to 90 % swing of the slower output
+* cycles 2 to 7 alternate in sign, and each is timed to 90 % swing of the slower output
 let vsup = v(vdd)[0]
 let half = 0.5*vsup
 let hi = 0.9*vsup

@@ -1,6 +1,5 @@
 """VCO band search and control-voltage search at one corner, with the real clock buffer and loads."""
 
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -36,16 +35,24 @@ cload270 ck270 0 25f
 .ic v(p1)=0 v(n1)={{vdd}}
 
 .control
+save ck0 vsup#branch
 tran 5p {tstop}n 0 5p
+
+* sentinels, because a failed meas keeps the old value
+let t_first = -1
+let t_last = -1
+let i_supply = 1
 meas tran t_first when v(ck0)={half} rise=1 td={settle}n
 meas tran t_last when v(ck0)={half} rise={cycles} td={settle}n
-if t_last > t_first
+if (t_first gt 0) & (t_last gt t_first)
   let freq_hz = {cycles_less}/(t_last - t_first)
   print freq_hz
-  meas tran i_supply avg i(vsup) from=t_first to=t_last
-  let idd_a = -i_supply
-  print idd_a
-endif
+  meas tran i_supply avg i(vsup) from=$&t_first to=$&t_last
+  if i_supply lt 0
+    let idd_a = -i_supply
+    print idd_a
+  end
+end
 .endc
 .end
 """
@@ -61,9 +68,9 @@ LOOP_FILTER_OP = """* loop filter preset voltage
 .include "{netlist}"
 vsup vdd 0 {{vdd}}
 ven vmid_en 0 {{vdd}}
-* vref follows vint without loading it
-evref vref 0 vint 0 1
-xlf vdd 0 vctrl vref vint vmid_en loop_filter
+* A wire from vref to vint stands in for the replica amplifier. It carries no DC
+* current here, because vctrl has no other path, so vint is the divider's alone.
+xlf vdd 0 vctrl vint vint vmid_en loop_filter
 .control
 op
 let vmid = v(vint)
@@ -73,10 +80,7 @@ print vmid
 """
 
 
-def preset_voltage(header, netlist, vdd, folder):
-    if ".subckt loop_filter" not in Path(netlist).read_text().lower():
-        print("no loop_filter cell: vmid taken as 0.475*vdd", file=sys.stderr)
-        return 0.475 * vdd
+def preset_voltage(header, netlist, folder):
     values = spice.run(folder / "vmid.sp", LOOP_FILTER_OP.format(header=header, netlist=netlist))
     (vmid,) = spice.need(values, "vmid", where="vmid.sp")
     return vmid
@@ -98,7 +102,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     template = make_template(header, netlist, vdd)
 
-    vmid = preset_voltage(header, netlist, vdd, folder)
+    vmid = preset_voltage(header, netlist, folder)
     print(f"vmid = {vmid:.4f}")
 
     measure = vco_search.DeckMeasure(template, folder, tag="cal")

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import pattern, spice, vco_search  # noqa: E402
+from scripts import pattern, phase, spice, vco_search  # noqa: E402
 import vco_tune  # noqa: E402
 
 F_VCO = 742.5e6
@@ -22,6 +22,15 @@ DIN_EDGE = 100e-12
 DRIVER_OHMS = 2000
 LOAD = 100e-15
 START_PPM = 20
+SECANT_STEPS = 3
+RING_NODES = ("p1", "n2", "p3", "n4", "n1", "p2", "n3", "p4")
+# Snapshot with p3, n4, n1 and p2 high: at ss_1v62_m40 the operating point converges from this
+# one (and its neighbours), and not from the snapshot with p1 high.
+RING_HIGH = RING_NODES[2:6]
+SCAN_STOP = 25e-9
+SCAN_SETTLE = 4e-9
+LOCK_BISECTIONS = 3
+DECISIONS = ("up_a", "dn_a", "up_b", "dn_b")
 SLEW_TARGET = 0.5e6
 DENSITY = 0.5
 
@@ -49,8 +58,13 @@ class Run:
             f'.include "{self.root}/cells/bbpd.spice"',
             f'.include "{self.root}/cells/retimer_core.spice"',
             body,
+            # KLU runs this size of netlist about a quarter faster than the default solver.
+            ".options klu",
             ".control",
             "set num_threads=1",
+            # Without a DC operating point, a pseudo-transient of the running ring would take hours;
+            # this one stops at once and its note fails the run.
+            "optran 1 1 1 1p 2p 0",
             control,
             ".endc",
             ".end",
@@ -111,30 +125,93 @@ def core(run, codes, vint, data=None):
         f"cdout dout 0 {LOAD}",
         f"cclk clk_out 0 {LOAD}",
         "cdiv clk_div8 0 10f",
-        f".ic v(xcore.vint)={vint:.6f} v(xcore.vref)={vint:.6f} v(xcore.vctrl)={vint:.6f}",
+        # vint alone is set; the operating point then puts vref where the replica amplifier holds it,
+        # offset included, so vctrl does not drift while vref settles.
+        f".ic v(xcore.vint)={vint:.6f}",
+        # One snapshot of the running ring, so every deck starts the clock at the same phase.
+        ".ic " + " ".join(f"v(xcore.{node})={run.vdd if node in RING_HIGH else 0}" for node in RING_NODES),
     ]
     return "\n".join(lines)
 
 
-def open_loop_ppm(run, band, trim, vint, name):
-    """Frequency error of the core with the detector off and vint held, from a 40 ns run."""
-    body = core(run, code_bits(band, trim, pd_en=0), vint)
+def decisions(time, wave, vdd):
+    """Each lane's decision once a VCO cycle, read halfway between rising edges of clk_out:
+    the times and signs (+1 up, -1 down) of the cycles in which a lane decided."""
+    edges = phase.crossings(time, wave["clk_out"], vdd / 2, "rise")
+    if len(edges) < 3:
+        raise phase.MeasureError("too few clock edges to read the decisions")
+    middles = (edges[:-1] + edges[1:]) / 2
+    times, signs = [], []
+    for lane in ("a", "b"):
+        up = np.interp(middles, time, wave[f"up_{lane}"]) > vdd / 2
+        down = np.interp(middles, time, wave[f"dn_{lane}"]) > vdd / 2
+        if np.any(up & down):
+            raise phase.MeasureError(f"lane {lane} decided up and down in one cycle")
+        times += list(middles[up]) + list(middles[down])
+        signs += [1] * int(up.sum()) + [-1] * int(down.sum())
+    order = np.argsort(times)
+    return np.array(times)[order], np.array(signs)[order]
+
+
+def open_loop(run, band, trim, vint, delay, stop, name):
+    """The core with the detector off, vint held and the input at a fixed delay (UI)."""
+    bits = pattern.line_bits(scrambled=int(stop / UI) + 4, stretch=0)
+    body = core(run, code_bits(band, trim, pd_en=0), vint, data_sources(bits, lambda t: delay))
+    table = f"{name}.txt"
+    vectors = ["v(clk_out)"] + [f"v(xcore.{node})" for node in DECISIONS]
     control = "\n".join([
-        "save v(clk_out)",
-        "tran 5p 40n 0 5p",
-        "meas tran tstart when v(clk_out)=" + f"{run.vdd / 2}" + " rise=10",
-        "meas tran tstop when v(clk_out)=" + f"{run.vdd / 2}" + " rise=28",
-        "let freq = 18/(tstop-tstart)",
-        "print freq",
+        "save " + " ".join(vectors),
+        f"tran 5p {stop * 1e9:.1f}n 0 5p",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {table} " + " ".join(vectors),
     ])
-    found = run.simulate(name, run.deck("open-loop start frequency", body, control))
-    (freq,) = spice.need(found, "freq", where=name)
-    return (freq / F_VCO - 1) * 1e6
+    run.simulate(name, run.deck("open loop, detector off", body, control))
+    return read_table(run.folder / table, ["clk_out", *DECISIONS])
+
+
+def start_ppm(run, band, trim, vint, name):
+    """Frequency error of the start, from clock edges 10 to 28 of a 40 ns open-loop run."""
+    time, wave = open_loop(run, band, trim, vint, 0.0, 40e-9, name)
+    edges = phase.crossings(time, wave["clk_out"], run.vdd / 2, "rise")
+    if len(edges) < 28:
+        raise phase.MeasureError(f"{name}: {len(edges)} clock edges in 40 ns")
+    return (18 / (edges[27] - edges[9]) / F_VCO - 1) * 1e6
+
+
+def detector_sign(run, band, trim, vint, delay, name):
+    """+1 when most decisions at this input delay are up, -1 when most are down."""
+    time, wave = open_loop(run, band, trim, vint, delay, SCAN_STOP, name)
+    times, signs = decisions(time, wave, run.vdd)
+    signs = signs[times > SCAN_SETTLE]
+    if len(signs) < 8 or signs.sum() == 0:
+        raise phase.MeasureError(f"{name}: {len(signs)} decisions, sum {signs.sum()}, no clear sign")
+    return 1 if signs.sum() > 0 else -1
+
+
+def lock_phase(run, band, trim, vint):
+    """Input delay, in UI, at which the decisions change from up to down as the delay grows.
+
+    Up speeds the clock, which moves the input later against it, so this change is the stable
+    lock point (the other change, half a UI away, is the unstable one). Four delays find the
+    quarter UI that holds it, and bisection narrows it to 1/32 UI."""
+    probes = [0.0, 0.25, 0.5, 0.75]
+    signs = [detector_sign(run, band, trim, vint, d, f"lock_{n}") for n, d in enumerate(probes)]
+    pairs = [n for n in range(4) if signs[n] > 0 and signs[(n + 1) % 4] < 0]
+    if len(pairs) != 1:
+        raise phase.MeasureError(f"decision signs {signs} at delays {probes}: no single lock point")
+    low, high = probes[pairs[0]], probes[pairs[0]] + 0.25
+    for step in range(LOCK_BISECTIONS):
+        middle = (low + high) / 2
+        if detector_sign(run, band, trim, vint, middle % 1.0, f"lock_{4 + step}") > 0:
+            low = middle
+        else:
+            high = middle
+    return ((low + high) / 2) % 1.0
 
 
 def pump_step(run, vint):
     """vctrl - vref with the pump forced up and forced down, at every trim code, vint held."""
-    trims = " ".join(f"vtrim{n} trim{n} 0 0" for n in range(5))
+    trims = "\n".join(f"vtrim{n} trim{n} 0 0" for n in range(5))
     body = "\n".join([
         f"vsupply vdd 0 {run.vdd}",
         "ibias_src bias ibias 20u",
@@ -170,11 +247,18 @@ def nearest_trim(steps, kvco_hz_per_v):
     return code, slews[code]
 
 
-def locked_run(run, name, band, trim, vint, bits, stop, phase_ui=None):
-    """The closed loop from the start codes; returns the time scale and the saved vectors."""
-    body = core(run, code_bits(band, trim, pd_en=1), vint, data_sources(bits, phase_ui))
+def locked_run(run, name, codes, bits, stop, step=None):
+    """The closed loop from the start codes and the lock phase, with an optional input phase step
+    (time, UI); returns the time scale and the saved vectors."""
+    band, trim, vint, lock = codes
+    if step is None:
+        delay = lambda t: lock  # noqa: E731
+    else:
+        delay = lambda t: lock + (step[1] if t > step[0] else 0.0)  # noqa: E731
+    body = core(run, code_bits(band, trim, pd_en=1), vint, data_sources(bits, delay))
     table = f"{name}.txt"
-    vectors = ["v(clk_out)", "v(dout)", "v(xcore.vint)", "v(xcore.vctrl)", "i(vsupply)"]
+    vectors = ["v(clk_out)", "v(dout)", "v(xcore.vint)", "v(xcore.vctrl)", "v(xcore.vref)", "i(vsupply)"]
+    vectors += [f"v(xcore.{node})" for node in DECISIONS]
     control = "\n".join([
         "save " + " ".join(vectors),
         f"tran 5p {stop * 1e9:.3f}n 0 5p",
@@ -182,25 +266,33 @@ def locked_run(run, name, band, trim, vint, bits, stop, phase_ui=None):
         f"wrdata {table} " + " ".join(vectors),
     ])
     run.simulate(name, run.deck(f"closed loop: {name}", body, control))
-    return read_table(run.folder / table, ["clk_out", "dout", "vint", "vctrl", "isupply"])
+    return read_table(run.folder / table, ["clk_out", "dout", "vint", "vctrl", "vref", "isupply", *DECISIONS])
 
 
 def start_codes(run):
     """Band, trim and vint as calibration would leave them, from block searches at this corner,
-    then checked on the whole netlist with the detector off and corrected by one secant step."""
+    then checked on the whole netlist with the detector off and corrected by secant steps."""
     template = vco_tune.make_template(run.header, run.netlist, run.vdd)
-    vmid = vco_tune.preset_voltage(run.header, run.netlist, run.vdd, run.folder)
+    vmid = vco_tune.preset_voltage(run.header, run.netlist, run.folder)
     measure = vco_search.DeckMeasure(template, run.folder, tag="start")
     band = vco_search.band_search(measure, vmid)
     vint, gain = vco_search.vctrl_search(measure, band, vmid)
     trim, slew = nearest_trim(pump_step(run, vint), gain * F_VCO)
 
-    first = open_loop_ppm(run, band, trim, vint, "start_check")
-    step = 0.0
-    final = first
-    if abs(first) > START_PPM:
-        step = -first * 1e-6 / gain
-        final = open_loop_ppm(run, band, trim, vint + step, "start_recheck")
+    # Secant steps on the whole netlist, the first from the block's gain.
+    first = start_ppm(run, band, trim, vint, "start_check")
+    points = [(vint, first)]
+    slope = gain * 1e6
+    while abs(points[-1][1]) > START_PPM and len(points) <= SECANT_STEPS:
+        if len(points) > 1:
+            (v0, p0), (v1, p1) = points[-2:]
+            slope = (p1 - p0) / (v1 - v0)
+        v, ppm = points[-1]
+        v -= ppm / slope
+        points.append((v, start_ppm(run, band, trim, v, f"start_check{len(points)}")))
+    start, final = points[-1]
+    lock = lock_phase(run, band, trim, start)
+    step = start - vint
     print(f"vmid = {vmid:.4f}")
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -209,5 +301,7 @@ def start_codes(run):
     print(f"vint_search_v = {vint:.5f}")
     print(f"start_ppm_search = {first:.2f}")
     print(f"vint_step_mv = {step * 1e3:.3f}")
+    print(f"secant_steps = {len(points) - 1}")
     print(f"start_ppm = {final:.2f}")
-    return band, trim, vint + step
+    print(f"lock_phase_ui = {lock:.3f}")
+    return band, trim, start, lock

@@ -2,7 +2,7 @@
 
 .subckt out_buf vdd vss d_a d_b ck0 ck180 dout clk_out
 
-* lane A latch, transparent while ck0 is low; ahold = not d_a
+* lane A latch, transparent while ck0 is low (ahold is the inverse of d_a)
 xmtn d_a ck180 sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtp d_a ck0 sa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip ahold sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,8 +17,8 @@ xmbp db_n d_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmbn db_n d_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * mux: held lane A while ck0 is high, lane B while ck0 is low
-* d_a changes just after ck0 rises and d_b just after ck0 rises too, so each is read
-* only in the half period after it has settled.
+* Both lanes change just after ck0 rises. Lane A is read through the latch, closed
+* during the high half, and lane B in the low half, so neither moves while it drives dout.
 xmap1 ma1 ahold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmap2 mux ck180 ma1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xman2 mux ck0 ma2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

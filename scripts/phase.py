@@ -41,13 +41,13 @@ def clock_phase(edges, period, unit, reference=0.0, input_phase=None):
     ideal = reference
     if input_phase is not None:
         ideal = reference + np.array([input_phase(t) for t in edges]) * unit
-    cycles = np.round((edges - ideal) / period)
-    if np.any(np.diff(cycles) == 0):
-        raise MeasureError("two clock edges fall in one ideal period")
-    phase = (edges - ideal - cycles * period) / unit
-    # Unwrap across whole periods so that a slow slip shows as a ramp.
-    wrap = period / unit
-    return np.unwrap(phase, period=wrap)
+    intervals = np.diff(edges)
+    if np.any(intervals < 0.5 * period) or np.any(intervals > 1.5 * period):
+        raise MeasureError("clock edges are not one period apart")
+    # Each edge is the next period's, so a slow slip shows as a ramp and a phase near the
+    # half-period boundary does not jump.
+    cycles = np.round((edges[0] - np.atleast_1d(ideal)[0]) / period) + np.arange(len(edges))
+    return (edges - ideal - cycles * period) / unit
 
 
 def peak_to_peak(phase):

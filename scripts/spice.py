@@ -9,7 +9,7 @@ VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(
 
 # Lines that mean the run is not to be trusted even if ngspice exits 0
 FATAL = ("timestep too small", "simulation(s) aborted", "singular matrix", "no such vector",
-         "could not find", "unknown subckt", "unable to find definition")
+         "could not find", "unknown subckt", "unable to find definition", "transient op started")
 
 
 class SpiceError(RuntimeError):
