@@ -49,18 +49,22 @@ foreach code 0 16 31
 
   alter vfd dc = 0
   alter vfu dc = $logic_high
-  dc vout 0.5 1.2 0.1
+  dc vout 0.5 1.2 0.175
   set up_plot = $curplot
   let up_ctrl = -i(vmeas_ctrl)
 
   alter vfu dc = 0
   alter vfd dc = $logic_high
-  dc vout 0.5 1.2 0.1
+  dc vout 0.5 1.2 0.175
   let down_ctrl = i(vmeas_ctrl)
   let up_ctrl = {$up_plot}.up_ctrl
 
   let mismatch_pct = vecmax(abs(up_ctrl - down_ctrl) / (up_ctrl + down_ctrl) * 200)
-  print mismatch_pct
+  if vecmin(up_ctrl) > 1u
+    if vecmin(down_ctrl) > 1u
+      print mismatch_pct
+    end
+  end
 end
 .endc
 

@@ -34,8 +34,8 @@ that covers it. "Open" means the covering test is not built yet and the case sta
    * - R3
      - Integral charge per decision below switch charge injection moves the integral balance.
      - serious
-     - C_int of 200 pF, integral output enabled one VCO cycle in nine at nine times... see cells;
-       dummy switches; Icp of 8 uA.
+     - C_int of 200 pF, integral output enabled one VCO cycle in nine with Icp/16 a lane, dummy
+       switches, break-before-make steering, Icp of 8 uA.
      - ``cp_pulse.error_pct`` (project row cp_pulse_error)
      - runs
    * - R4

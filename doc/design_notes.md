@@ -62,3 +62,68 @@ against it. At that rate the detector's latency of a few cycles moved the answer
 and one half of the sweep showed no up decision at all. Held delays give clean answers (at tt_1v80_27,
 down at 0 to 0.375 UI and up at 0.5 to 0.875 UI, 20 decisions each), so the scan now holds the delay
 for 25 ns at four points and bisects the quarter UI that holds the lock point three times.
+
+## Integral down switches pumped charge into vint
+
+The NMOS steering pair of the integral down cell turned its vref switch off one inverter before it
+turned the vint switch on. Part of the switch channel charge was pumped from vref into vint on every
+event, and `cp_pulse` read 13 %, 11 % and 25 % of an event (tt, ss, ff) with the enable aligned to the
+decisions. The integral switches are now minimum width, each pair is driven through matched paths (an
+always-on transmission gate stands in for one inverter), and the last inverters switch off fast and on
+slowly, so both pairs break before they make at both edges. The pumped charge fell from 734 to 785 aC
+to 4 to 38 aC per on and off cycle (run `cp_pulse`, schematic).
+
+## Integral events moved vref
+
+The integral cells first steered their idle current into vref, as the proportional cells do. An
+integral event takes its cell's current away from the idle node for one cycle, so with decisions of
+one sign the idle node carries a net current of about 70 nA. The replica amplifier's closed-loop
+output resistance is about 6 kΩ (100 nA into vref moved it 0.62 mV at tt_1v80_27), so vref sat
+0.55 mV below vint with all decisions up and 0.25 mV above with all down. Against a proportional step
+of 0.37 mV the loop could slew down but not up (runs `slew` at tt_1v80_27, schematic). The proportional
+cells do not have this problem, because their current reaches vref through R whichever way they steer.
+The integral cells' idle current now goes to its own node, held at vint by a second copy of the
+amplifier with 20 pF. In a pump bench with vint on C_int, vref then stays within 0.04 mV of its idle
+offset for both signs. The second amplifier has its own phase-margin row.
+
+## Replica amplifier bias
+
+The amplifier's top PMOS sources run in triode at every corner, so each folded branch carries 2 to
+3 µA instead of 10 µA. The amplifier still meets its phase-margin and follow budgets, but its low
+gain is the reason for its high output resistance above. It is left for the block's polishing.
+
+## Operating point of the whole core at ss_1v62_m40
+
+At ss_1v62_m40 the DC operating point of the core failed with the ring's snapshot at p1 high
+(gmin and source stepping both failed), and ngspice's fallback, a pseudo-transient of the running
+ring, would have taken hours. With the clock buffer removed the point converged, so the clocked
+latches at the snapshot's clock levels were the cause. Rotating the snapshot by two phases (p3, n4, n1
+and p2 high) converges at all three corners. The whole-circuit decks limit the fallback to 2 ps, and
+its note fails the run, so a lost operating point can never pass silently.
+
+## Clock phase near the half-period boundary
+
+The phase measurement first assigned each clock edge to the nearest ideal edge and then unwrapped.
+At ff_1v98_85 the locked phase sat near the half-period boundary, so two edges fell on one ideal
+period and the measurement refused the run. Each edge is now counted as the next period's after a
+check that the edges are one period apart.
+
+## Amplifier phase-margin draft
+
+The first `cp_amp_ac` draft had the trim4 source's nodes swapped, so trim4 floated and every
+operating point failed, and the printed figures came from ngspice's transient fallback.
+
+## Leakage read at the default gmin
+
+ngspice puts 1 pS across every junction. At ff_1v98_85 that alone gave ±6 pA into vint, so
+`lf_hold` sets gmin to 1e-15 S. 1e-17 S gives the same 1.94 pA.
+
+## Integral enable lags the decisions
+
+In a scratch run of the divider and the detector's flop, int_en lagged the decisions by 160 to
+320 ps (tt 210 ps, ss 320 ps, ff 160 ps), so each integral window carries a slice of the next
+decision. `cp_pulse` uses the real divider and flops, so it shows this: under alternating decisions
+the event shrinks to 0.32 to 0.48 fC and the error, taken against the shrunken event, reads 8.1 %
+at tt_1v80_27 against the 10 % row. Latching each lane's decision while the window is open brought
+every corner under 1 % but added 50 MOSFETs and pushed the core over 600. Re-timing int_en in the
+divider so that it lands with the decisions is the better fix and is left for the block's polishing.
