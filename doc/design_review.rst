@@ -87,8 +87,9 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - serious
      - Integral enable one VCO cycle in nine (a mod-9 sequence), which every residue of a 10-cycle
        decision period meets.
-     - A full pathological line at both parities in the model
-     - open (model)
+     - ``div8.int_en_cycles`` (project row integral_enable_period); a full pathological line at both
+       parities in the model
+     - circuit runs; model test open
    * - R12
      - The temperature moves after calibration; Kvco, Icp and R drift, and the 3 dB point leaves
        1.1 to 1.8 MHz although every row recalibrates at its own temperature.

@@ -72,6 +72,22 @@ def test_slipping_clock_unwraps_into_a_ramp():
     assert measured[-1] == pytest.approx(2999 * 0.002, rel=1e-6)
 
 
+def test_phase_at_the_half_period_boundary_does_not_jump():
+    # Edges alternate 10 fs either side of half a period late, so rounding each to its nearest
+    # ideal edge would put two of them on one ideal period.
+    wobble = np.where(np.arange(40) % 2 == 0, 1e-14, -1e-14)
+    edges = np.arange(40) * PERIOD + 0.5 * PERIOD + wobble
+    measured = phase.clock_phase(edges, PERIOD, UI)
+    assert np.ptp(measured) == pytest.approx(2e-14 / UI, rel=1e-3)
+    assert abs(measured[0]) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_clock_phase_refuses_a_skipped_edge():
+    edges = np.concatenate([np.arange(10), np.arange(11, 20)]) * PERIOD
+    with pytest.raises(MeasureError):
+        phase.clock_phase(edges, PERIOD, UI)
+
+
 def test_clock_phase_refuses_a_missing_clock():
     with pytest.raises(MeasureError):
         phase.clock_phase([1e-9], PERIOD, UI)

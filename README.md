@@ -33,12 +33,62 @@ calibration codes (band, trim, pd_en, force_up, force_dn, int_hold, vmid_en) as 
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, in
-runs of `signoff sim signoff/retimer.toml BENCH --corner CORNER` on this machine. No block is drawn
-yet, so no figure comes from an extracted layout, and the real-number model is not built yet, so none
-comes from the model.
+Every figure below comes from the schematic, with junction areas and estimated wire loads, in one
+run of `.ci/run` (`signoff run signoff/retimer.toml`) on this machine. No block is drawn yet, so no
+figure comes from an extracted layout, and the real-number model is not built yet, so none comes from
+the model. That run ends in SIGNOFF OPEN: every item that failed stands in `signoff/pending`.
 
-RESULTS_TABLE
+Locked rows of the specification:
+
+| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
+|---|---|---|---|---|
+| VCO control voltage at 742.5 MHz, selected band (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.877 | 0.772 | 0.947 |
+| same band after the temperature moves (`vco_tune.vctrl_moved_v`) | 0.5 to 1.2 V | 0.961 (to -40 °C), 0.826 (to 85 °C) | 0.586 | 1.046 |
+| VCO start-up (`vco_start.start_ns`, latched state and supply ramp) | at most 100 ns | 5.8, 69.2 | 3.0, 69.7 | 5.9, 27.4 |
+| charge-pump up/down mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.34 | 1.62 | 1.22 |
+| replica amplifier phase margin (`cp_amp_ac.pm_deg`) | at least 60° | 86.9 | 86.8 | 86.6 |
+| locked phase slew (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.603 | 0.588 | 0.610 |
+| sampling errors (`loop.errors`) | 0 | 0 | 0 | 0 |
+| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.024 | (0.037) | (0.015) |
+| supply current while locked (`loop.idd_ma`) | at most 6 mA | 1.65 | (1.48) | (1.90) |
+| slew agreement, model against transistors | at most 15 % | not measured: the model is not built yet | | |
+| jitter-transfer 3 dB point and step settling (model) | 1.1 to 1.8 MHz, 1.5 µs | not measured: the model is not built yet | | |
+| calibration logic rows | | not measured: the calibration logic is not built yet | | |
+
+Figures in parentheses are printed at corners where the specification sets no limit. The stretch row
+for slew within 10 % of 0.5 MUI/s is missed at every corner (0.588 to 0.610 MUI/s), because the
+integral path adds to the proportional slew during a 0.3 UI ramp (see the design notes).
+
+Rows of the project's own:
+
+| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
+|---|---|---|---|---|
+| net charge error per integral event (`cp_pulse.error_pct`) | at most 10 % | 8.1 | 4.9 | 4.8 |
+| phase margin of the integral dump buffer (`cp_amp_ac.pm_dump_deg`) | at least 60° | 87.0 | 87.0 | 86.8 |
+| leakage into vint with every path off (`lf_hold.leak_pa`) | at most 10 pA | 0.14 | 0.01 | 1.94 |
+| StrongARM, 20 mV resolved (`strongarm.resolve_ps`) | at most 673 ps | 296 | 393 | 244 |
+| StrongARM kickback (`strongarm.kickback_mv`) | at most 10 mV | 3.5 | 2.8 | 4.1 |
+| integral enable period (`div8.int_en_cycles`) | 8.5 to 9.5 cycles | 9.0 | 9.0 | 9.0 |
+| divide ratio at 1.5 times the VCO rate (`div8.ratio_fast`) | 7.9 to 8.1 | 8.000 | 8.000 | 8.000 |
+
+Figures the benches print beside the rows, from the same runs:
+
+| figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
+|---|---|---|---|
+| preset vint, `vmid` (V) | 0.857 | 0.763 | 0.952 |
+| band, trim | 4, 18 | 11, 21 | 3, 17 |
+| VCO gain at the band (%/V) | 92.2 | 77.0 | 103.5 |
+| slew predicted from the forced pump step (MUI/s) | 0.507 | 0.497 | 0.495 |
+| start error of the block search on the whole core (ppm) | +13290 | -5526 | +30810 |
+| vint correction by secant steps (mV) | -14.48 | +7.14 | -29.87 |
+| start error after the correction, `start_ppm` | -0.40 | +0.42 | -3.29 |
+| rising and falling ramp (MUI/s) | 0.721, 0.485 | 0.756, 0.420 | 0.707, 0.512 |
+| slew offset, `offset_muis` (MUI/s) | 0.118 | 0.168 | 0.097 |
+| dout eye opening (UI) | 0.877 | 0.818 | 0.889 |
+| replica amplifier follow error at 0.5, 0.85, 1.2 V (mV) | 0.04, 0.12, 0.34 | 0.04, 0.10, 0.31 | 0.03, 0.14, 0.37 |
+
+The block search runs on the VCO and clock buffer alone, so its start error on the whole core is
+large. The secant steps on the whole netlist take it within 20 ppm before the locked runs start.
 
 Rows that are not met yet, and the parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -88,7 +138,24 @@ each pin. Every output is loaded with 100 fF.
 
 ## CPU time
 
-CPU_TABLE
+CPU time of one run of each bench at tt_1v80_27, on this machine with other runs sharing its
+8 cores. The `minutes` of each bench in `signoff/retimer.toml` is set from these.
+
+| bench | CPU time |
+|---|---|
+| `vco_tune` | 47 to 62 s |
+| `vco_start` | 16 to 17 s |
+| `cp_match` | 4.5 to 6 s a sample, 30 samples |
+| `cp_amp_ac` | about 4 s |
+| `cp_pulse` | about 30 s |
+| `lf_hold` | 2 to 3 s |
+| `strongarm` | about 15 s |
+| `div8` | about 26 s |
+| `loop` | 17.3 min (a 50 ns slice of its locked run takes 43 s) |
+| `slew` | 30.0 min in two threads, 18.1 min wall |
+
+One whole run of `.ci/run` (tests, then `signoff run signoff/retimer.toml` with its planted fault)
+took 26.5 min of wall time and 192 min of CPU time.
 
 ## Documents
 

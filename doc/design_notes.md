@@ -127,3 +127,14 @@ the event shrinks to 0.32 to 0.48 fC and the error, taken against the shrunken e
 at tt_1v80_27 against the 10 % row. Latching each lane's decision while the window is open brought
 every corner under 1 % but added 50 MOSFETs and pushed the core over 600. Re-timing int_en in the
 divider so that it lands with the decisions is the better fix and is left for the block's polishing.
+
+## Locked slew above the pump-step estimate
+
+The slew that `slew` measures (0.588 to 0.610 MUI/s over the three corners) lies 18 to 23 % above
+the figure that the forced pump step predicts (0.495 to 0.507 MUI/s), and the rising ramp is faster
+than the falling one (offset 0.10 to 0.17 MUI/s). During a ramp every decision has one sign, so vint
+ramps too: 0.35 mV/µs at tt_1v80_27, or 2.4e11 Hz/s at the VCO, against the plan's 1e11 Hz/s for the
+integral slope. Over the 20 to 80 % fit window of a 0.3 UI ramp the integral path adds about a fifth
+to the proportional slew. The row still holds at every corner, but with 0.01 MUI/s of margin at
+ff_1v98_85. The integral current (or the enable rate) has to come down by about 2.4 times together
+with the model, which must carry the same integral path for the slew agreement row.
