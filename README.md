@@ -155,7 +155,7 @@ CPU time of one run of each bench at tt_1v80_27, on this machine with other runs
 | `slew` | 30.0 min in two threads, 18.1 min wall |
 
 One whole run of `.ci/run` (tests, then `signoff run signoff/retimer.toml` with its planted fault)
-took 26.5 min of wall time and 192 min of CPU time.
+took 24.8 min of wall time and 178 min of CPU time in a clean clone with an empty HOME.
 
 ## Documents
 
