@@ -169,33 +169,43 @@ def open_loop(run, band, trim, vint, delay, stop, name):
     return read_table(run.folder / table, ["clk_out", *DECISIONS])
 
 
-def start_ppm(run, band, trim, vint, name):
-    """Frequency error of the start, from clock edges 10 to 28 of a 40 ns open-loop run."""
+def start_check(run, band, trim, vint, name):
+    """Frequency error of the start, from clock edges 10 to 28 of a 40 ns open-loop run with the
+    input at zero delay; the run is returned too, as the lock scan's first probe."""
     time, wave = open_loop(run, band, trim, vint, 0.0, 40e-9, name)
     edges = phase.crossings(time, wave["clk_out"], run.vdd / 2, "rise")
     if len(edges) < 28:
         raise phase.MeasureError(f"{name}: {len(edges)} clock edges in 40 ns")
-    return (18 / (edges[27] - edges[9]) / F_VCO - 1) * 1e6
+    return (18 / (edges[27] - edges[9]) / F_VCO - 1) * 1e6, (time, wave)
 
 
-def detector_sign(run, band, trim, vint, delay, name):
-    """+1 when most decisions at this input delay are up, -1 when most are down."""
-    time, wave = open_loop(run, band, trim, vint, delay, SCAN_STOP, name)
-    times, signs = decisions(time, wave, run.vdd)
+def majority(time, wave, vdd, name):
+    """+1 when most decisions after the settling time are up, -1 when most are down."""
+    times, signs = decisions(time, wave, vdd)
     signs = signs[times > SCAN_SETTLE]
     if len(signs) < 8 or signs.sum() == 0:
         raise phase.MeasureError(f"{name}: {len(signs)} decisions, sum {signs.sum()}, no clear sign")
     return 1 if signs.sum() > 0 else -1
 
 
-def lock_phase(run, band, trim, vint):
+def detector_sign(run, band, trim, vint, delay, name):
+    """Majority sign of the decisions at this input delay, from a short open-loop run."""
+    time, wave = open_loop(run, band, trim, vint, delay, SCAN_STOP, name)
+    return majority(time, wave, run.vdd, name)
+
+
+def lock_phase(run, band, trim, vint, at_zero):
     """Input delay, in UI, at which the decisions change from up to down as the delay grows.
 
     Up speeds the clock, which moves the input later against it, so this change is the stable
     lock point (the other change, half a UI away, is the unstable one). Four delays find the
-    quarter UI that holds it, and bisection narrows it to 1/32 UI."""
+    quarter UI that holds it, and bisection narrows it to 1/32 UI. The start check at this vint
+    serves as the probe at zero delay, up to the scan's own length."""
     probes = [0.0, 0.25, 0.5, 0.75]
-    signs = [detector_sign(run, band, trim, vint, d, f"lock_{n}") for n, d in enumerate(probes)]
+    time, wave = at_zero
+    keep = time <= SCAN_STOP
+    signs = [majority(time[keep], {k: v[keep] for k, v in wave.items()}, run.vdd, "start check")]
+    signs += [detector_sign(run, band, trim, vint, d, f"lock_{n}") for n, d in enumerate(probes) if n]
     pairs = [n for n in range(4) if signs[n] > 0 and signs[(n + 1) % 4] < 0]
     if len(pairs) != 1:
         raise phase.MeasureError(f"decision signs {signs} at delays {probes}: no single lock point")
@@ -257,7 +267,7 @@ def locked_run(run, name, codes, bits, stop, step=None):
         delay = lambda t: lock + (step[1] if t > step[0] else 0.0)  # noqa: E731
     body = core(run, code_bits(band, trim, pd_en=1), vint, data_sources(bits, delay))
     table = f"{name}.txt"
-    vectors = ["v(clk_out)", "v(dout)", "v(xcore.vint)", "v(xcore.vctrl)", "v(xcore.vref)", "i(vsupply)"]
+    vectors = ["v(clk_out)", "v(dout)", "v(xcore.vint)", "v(xcore.vctrl)", "i(vsupply)"]
     vectors += [f"v(xcore.{node})" for node in DECISIONS]
     control = "\n".join([
         "save " + " ".join(vectors),
@@ -266,7 +276,7 @@ def locked_run(run, name, codes, bits, stop, step=None):
         f"wrdata {table} " + " ".join(vectors),
     ])
     run.simulate(name, run.deck(f"closed loop: {name}", body, control))
-    return read_table(run.folder / table, ["clk_out", "dout", "vint", "vctrl", "vref", "isupply", *DECISIONS])
+    return read_table(run.folder / table, ["clk_out", "dout", "vint", "vctrl", "isupply", *DECISIONS])
 
 
 def start_codes(run):
@@ -280,18 +290,18 @@ def start_codes(run):
     trim, slew = nearest_trim(pump_step(run, vint), gain * F_VCO)
 
     # Secant steps on the whole netlist, the first from the block's gain.
-    first = start_ppm(run, band, trim, vint, "start_check")
-    points = [(vint, first)]
+    first, run_at_zero = start_check(run, band, trim, vint, "start_check")
+    points = [(vint, first, run_at_zero)]
     slope = gain * 1e6
     while abs(points[-1][1]) > START_PPM and len(points) <= SECANT_STEPS:
         if len(points) > 1:
-            (v0, p0), (v1, p1) = points[-2:]
+            (v0, p0, _), (v1, p1, _) = points[-2:]
             slope = (p1 - p0) / (v1 - v0)
-        v, ppm = points[-1]
+        v, ppm, _ = points[-1]
         v -= ppm / slope
-        points.append((v, start_ppm(run, band, trim, v, f"start_check{len(points)}")))
-    start, final = points[-1]
-    lock = lock_phase(run, band, trim, start)
+        points.append((v, *start_check(run, band, trim, v, f"start_check{len(points)}")))
+    start, final, run_at_zero = points[-1]
+    lock = lock_phase(run, band, trim, start, run_at_zero)
     step = start - vint
     print(f"vmid = {vmid:.4f}")
     print(f"band = {band}")
