@@ -1,6 +1,8 @@
-StrongARM latch: resolution of a 20 mV input and kickback into the source
+StrongARM latch: resolution of 20 mV beyond the offset, and kickback into the source
 
-.param period=1346.8p vdiff=20m vcm=1.1
+* offset3sigma is the largest 3 sigma offset of the four corners, from the strongarm_offset
+* row with 30 samples (ss_1v62_85, -17.0 mV)
+.param period=1346.8p vcm=1.1 offset3sigma=17m vdiff={20m + offset3sigma}
 .option method=gear
 
 vdd vdd 0 {vdd}
