@@ -30,18 +30,24 @@ cb270 b_ck270 0 25f
 .control
 set num_threads=1
 save a_p1 a_n1 a_p2 a_n2 a_p3 a_n3 a_p4 a_n4 b_p1 b_n1 b_p2 b_n2 b_p3 b_n3 b_p4 b_n4 vdd_a vint_b
-tran 10p 120n 0 10p
+tran 20p 60n 0 20p
 let vsup = v(vdd_a)[length(v(vdd_a)) - 1]
 let full = 0.8*vsup
 let half = 0.5*vsup
 let started = 0
 
 * Every measurement starts from a sentinel, because a failed meas keeps the old value.
+* Copy b is timed from the end of its ramp. Its ring can already run while vdd rises,
+* and no node can swing to 90% of the final supply before the supply gets there.
+let from_a = 0
+let from_b = 10n
+
 foreach copy a b
   * start: p1 and n1 first stand 80% of the supply apart
   let diff = v({$copy}_p1) - v({$copy}_n1)
   let t_on = -1
-  meas tran t_on when diff=$&full rise=1
+  let t_from = from_{$copy}
+  meas tran t_on when diff=$&full rise=1 td=$&t_from
   let ok = t_on gt 0
 
   * the next cycle must pass the eight phases in ring order

@@ -1,5 +1,6 @@
 """VCO band search and control-voltage search at one corner, with the real clock buffer and loads."""
 
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -94,13 +95,34 @@ def moved_temperatures(temp):
     return [-40, 85]
 
 
+def step_percent(measure, band, vctrl):
+    """Largest frequency step between neighbouring codes from band - 1 to band + 1 at vctrl,
+    or the smallest one when any step does not rise."""
+    codes = [code for code in (band - 1, band, band + 1) if 0 <= code < 16]
+    missing = [(code, round(vctrl, 6)) for code in codes if (code, round(vctrl, 6)) not in measure.table]
+    if missing:
+        measure(missing)
+    steps = [100 * (measure.one(high, vctrl) / measure.one(low, vctrl) - 1)
+             for low, high in zip(codes, codes[1:])]
+    return min(steps) if min(steps) <= 0 else max(steps)
+
+
+def gain_percent(measure, band, centre, half_width=0.02):
+    """d ln f / d vctrl in %/V from two points around centre."""
+    low, high = centre - half_width, centre + half_width
+    measure([(band, round(low, 6)), (band, round(high, 6))])
+    return 100 * math.log(measure.one(band, high) / measure.one(band, low)) / (high - low)
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    template = make_template(header, netlist, vdd)
+
+    # Ten cycles after the settling time are enough here, and keep the bench inside 3 minutes.
+    template = make_template(header, netlist, vdd, cycles=10, tstop=26)
 
     vmid = preset_voltage(header, netlist, folder)
     print(f"vmid = {vmid:.4f}")
@@ -108,6 +130,7 @@ def main():
     measure = vco_search.DeckMeasure(template, folder, tag="cal")
     band = vco_search.band_search(measure, vmid)
     print(f"band = {band}")
+    print(f"band_step_pct = {step_percent(measure, band, vmid):.2f}")
     for code, vctrl in sorted(measure.table):
         print(f"band {code} at {vctrl:.3f} V: {measure.table[(code, vctrl)] / 1e6:.2f} MHz", file=sys.stderr)
 
@@ -117,16 +140,23 @@ def main():
     def moved(new_temp):
         other = vco_search.DeckMeasure(template, folder, options=f".temp {new_temp}", jobs=1,
                                        tag=f"t{new_temp}")
-        return vco_search.vctrl_search(other, band, vctrl_cal, slope=gain)
+        return other, vco_search.vctrl_search(other, band, vctrl_cal, slope=gain)
 
     temps = moved_temperatures(temp)
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(moved, temps))
-    for new_temp, (vctrl_moved, _) in zip(temps, results):
+    at_temp = {temp: measure.one(band, vctrl_cal)}
+    for new_temp, (other, (vctrl_moved, _)) in zip(temps, results):
         print(f"moved to {new_temp} C", file=sys.stderr)
         print(f"vctrl_moved_v = {vctrl_moved:.4f}")
+        at_temp[new_temp] = other.one(band, vctrl_cal)
+
+    # drift with band and vctrl kept, 85 C against -40 C
+    print(f"drift_pct = {100 * (at_temp[85] / at_temp[-40] - 1):.2f}")
 
     print(f"kvco = {100 * gain:.1f}")
+    print(f"kvco_low = {gain_percent(measure, band, 0.5):.1f}")
+    print(f"kvco_high = {gain_percent(measure, band, 1.2):.1f}")
 
 
 if __name__ == "__main__":

@@ -1,45 +1,89 @@
-* Four-stage pseudo-differential ring, current-starved, with a 4-bit band DAC
+* Current-starved four-stage ring with native V-to-I, temperature-tracking bias and 4-bit band DAC
 .subckt vco vdd vss vctrl ibias band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
 
-* bias from ibias, floor current and pair tails
-xmib ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for low output conductance
-xmflo nsum ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ floor, half of ibias
-xmtp ntail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pair tails, twice ibias
-xmtd ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail mirror diode
+* bias mirrors from ibias
+xmib ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA diode; l=2 keeps the mirror ratios steady over temperature
+xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF, holds the mirror gates low while vdd ramps
+xmfold nfold ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ fold source, 22.5 uA
+xmtp ntail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98  $ tail reference, 12 uA
+xmca nctat_in ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ 2 uA into the threshold reference
+xmtd ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* reference at the preset point
-* The pair is balanced when vctrl equals this copy of the preset divider, so the
-* band search sees half the tail current at every corner and temperature.
-xrtop vdd vmidr vss sky130_fd_pr__res_high_po w=0.35 l=110.5  $ 0.525 of the divider
-xrbot vmidr vss vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 0.475 of the divider
+* ratiometric reference at half of vdd, four equal segments
+xrdiv1 vdd vr1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdiv2 vr1 vmidr vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdiv3 vmidr vr3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrdiv4 vr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcmid vmidr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters supply noise, about 10 ns
 
-* control voltage to current
-xmva pv vctrl sa vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ native, works down to vctrl 0.5 V
-xmvb vdd vmidr sb vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches xmva
-xrdeg sa sb vss sky130_fd_pr__res_high_po w=0.35 l=45  $ sets the gain, about 42 kohm
-xmta sa ntail vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the tail diode, 10 uA
-xmtb sb ntail vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the tail diode, 10 uA
-xmpv pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide for headroom at vctrl 1.2 V
-xmpvm nsum pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xmpv
-xmsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3  $ three DAC units
+* V-to-I, degenerated native pair folded at the reference side
+xmva1 vdd vctrl sa vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ native, follows vctrl down to 0.45 V at ss and -40 C
+xmva2 vdd vctrl sa vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvb1 nfold vmidr sb vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvb2 nfold vmidr sb vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrdeg1 sa sdeg vss sky130_fd_pr__res_high_po w=0.35 l=34  $ two halves, 68 kohm sets the gain
+xrdeg2 sdeg sb vss sky130_fd_pr__res_high_po w=0.35 l=34
+xmta sa ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 12 uA, linear over +-1 V
+xmtb sb ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcasc nsum sb nfold nfold sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ gate on sb keeps xmvb in saturation at every corner
 
-* band DAC, multiplies the whole current by (18 + band)/3
-* Scaling floor and control current together keeps the gain in %/V the same on every band.
-xmdb pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18  $ eighteen units always on, keeps the first step under 6%
-xmd0 dac0 nsum vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit copies keep the binary ratio
-xms0 pbias band0 dac0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, small drop
-xmd1 dac1 nsum vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ unit copies keep the binary ratio
-xms1 pbias band1 dac1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, small drop
-xmd2 dac2 nsum vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ unit copies keep the binary ratio
-xms2 pbias band2 dac2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, small drop
-xmd3 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  $ unit copies keep the binary ratio
-xms3 pbias band3 dac3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, small drop
+* threshold-referenced current
+* About 8 uA of Vgs/R, falling about 18 % from -40 to 85 C. It cancels the ring's own
+* speed-up when hot, so the band holds when the temperature moves.
+xmct1 nctat_in nctg vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ wide, near threshold for a steep Vgs slope
+xmct2 nctat nctat_in nctg vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrct nctg vss vss sky130_fd_pr__res_high_po w=0.35 l=60  $ about 60 kohm
+xmctd nctat nctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcto nfold nctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The floor current alone would take 40 ns to charge the DAC gates after a supply ramp.
+xcsum vdd nsum sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ about 0.45 pF, lifts the DAC gates with vdd
+
+* band DAC: four master units, sixteen always on, binary groups of 1, 2, 4 and 8
+xmum0 nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, 4.6 uA at the preset
+xmum1 nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmum2 nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmum3 nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon0 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon1 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon2 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon3 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon4 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon5 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon6 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon7 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon8 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon9 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon10 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon11 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon12 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon13 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon14 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuon15 pbias nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub0_0 dac0 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms0 pbias band0 dac0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches scale with their groups
+xmub1_0 dac1 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub1_1 dac1 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1 pbias band1 dac1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub2_0 dac2 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub2_1 dac2 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub2_2 dac2 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub2_3 dac2 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2 pbias band2 dac2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmub3_0 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub3_1 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub3_2 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub3_3 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub3_4 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub3_5 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub3_6 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmub3_7 dac3 nsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3 pbias band3 dac3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * starver bias
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the starvers
-xmpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the starvers
-xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the starvers
+xmpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * stage 1, inputs crossed
 xmspp1 spp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ starver, low-Vt for headroom
