@@ -54,6 +54,17 @@ foreach level 0.5 0.85 1.2
     echo "follow_mv = $&follow"
   end
 
+  * closed-loop output resistance, from 1 uA drawn out of vref
+  let v_idle = v(vref)
+  set v_idle = "$&v_idle"
+  alter iinj dc = -1u
+  op
+  let rout_ohm = ($v_idle - v(vref)) * 1e6
+  alter iinj dc = 0
+  if rout_ohm > 0
+    echo "rout_ohm = $&rout_ohm"
+  end
+
   alter vint ac = 1
   alter iinj ac = 0
   ac dec 40 1k 1g

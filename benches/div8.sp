@@ -22,31 +22,44 @@ set num_threads=1
 save clk_div8 int_en vdd
 
 * VCO rate
-tran 5p 125n
+tran 5p 180n
 let half = 0.5 * v(vdd)[0]
 let clock = 1.3468e-9
+let div_a = -1
+let div_b = -1
+let en_a = -1
+let en_b = -1
+let en_fall = -1
 meas tran div_a when v(clk_div8)=$&half rise=2
 meas tran div_b when v(clk_div8)=$&half rise=10
 meas tran en_a when v(int_en)=$&half rise=2
-meas tran en_b when v(int_en)=$&half rise=8
+meas tran en_b when v(int_en)=$&half rise=6
 meas tran en_fall when v(int_en)=$&half fall=1 td=$&en_a
-let ratio = (div_b - div_a) / (8 * clock)
-let int_en_cycles = (en_b - en_a) / (6 * clock)
-let int_en_width = (en_fall - en_a) / clock
-print ratio int_en_cycles int_en_width
+if (div_a > 0) & (div_b > div_a) & (en_a > 0) & (en_b > en_a) & (en_fall > en_a)
+  let ratio = (div_b - div_a) / (8 * clock)
+  let int_en_cycles = (en_b - en_a) / (4 * clock)
+  let int_en_width = (en_fall - en_a) / clock
+  print ratio int_en_cycles int_en_width
+end
 
 * fastest band-search rate, 50 % above the VCO rate
 alterparam period=0.8979n
 reset
-tran 5p 90n
+tran 5p 120n
 let half = 0.5 * v(vdd)[0]
 let clock = 0.8979e-9
+let fdiv_a = -1
+let fdiv_b = -1
+let fen_a = -1
+let fen_b = -1
 meas tran fdiv_a when v(clk_div8)=$&half rise=2
 meas tran fdiv_b when v(clk_div8)=$&half rise=10
 meas tran fen_a when v(int_en)=$&half rise=2
-meas tran fen_b when v(int_en)=$&half rise=8
-let ratio_fast = (fdiv_b - fdiv_a) / (8 * clock)
-let int_en_cycles_fast = (fen_b - fen_a) / (6 * clock)
-print ratio_fast int_en_cycles_fast
+meas tran fen_b when v(int_en)=$&half rise=6
+if (fdiv_a > 0) & (fdiv_b > fdiv_a) & (fen_a > 0) & (fen_b > fen_a)
+  let ratio_fast = (fdiv_b - fdiv_a) / (8 * clock)
+  let int_en_cycles_fast = (fen_b - fen_a) / (4 * clock)
+  print ratio_fast int_en_cycles_fast
+end
 .endc
 .end

@@ -87,18 +87,18 @@ xmnds1 vctrl dn_on nd_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xmnds2 vref dn_off nd_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmndd vctrl dn_off vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* integral up source, Icp/16
-xmiu iu_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* integral up source, Icp/20
+xmiu iu_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmiuc iu_d vcp iu_s vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * integral switches and dummies at the minimum width, since their channel charge is a
-* large share of the 0.7 fC event; 0.5 uA needs no more
+* large share of the 0.54 fC event; 0.4 uA needs no more
 xmius1 vint int_up_off iu_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmius2 vdump int_up_on iu_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmiud vint int_up_on vint vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* integral down sink, Icp/16; w=8 rather than 7.5 matches the up source at tt
-xmid id_s vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* integral down sink, Icp/20; w=6.4 rather than 6 matches the up source at tt
+xmid id_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=15 ad=1.856 as=1.856 pd=13.58 ps=13.58
 xmidc id_d vcn id_s vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmids1 vint int_dn_on id_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmids2 vdump int_dn_off id_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,47 +106,139 @@ xmidd vint int_dn_off vint vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 .ends cp_lane
 
 * Folded cascode unity-gain buffer, native input pair
-.subckt cp_amp vdd vss ibias vcp vcn inp out
+.subckt cp_amp vdd vss vbna vbpa vcpa vcna inp out
 
-* tail, 40 uA from twice the master's units
-xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail, 40 uA, four times the bias diode
+xmtail tail vbna vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * native pair, gm for a 1.2 MHz crossing on the 21 pF of vref; wide for offset
-xmin1 fold1 inp tail vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmin2 fold2 out tail vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmin1 fold1 inp tail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmin2 fold2 out tail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* top sources, three diode widths, 30 uA by ratio
-* On the pump's vcp the fold nodes sit within 0.25 V of vdd, so these sources run in
-* triode and each folded branch carries 2 to 3 uA rather than 10.
-xmbsink vbpa ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 uA
-xmbdio vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsrc1 fold1 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsrc2 fold2 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* top sources, 30 uA each
+* Wide for a low saturation voltage: at vref 1.2 V and vdd 1.62 V these and the cascodes
+* share 0.42 V.
+xmsrc1 fold1 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=384.6 ps=384.6
+xmsrc2 fold2 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=384.6 ps=384.6
 
-* cascodes on the pump's gate biases, wide for a low saturation voltage
-xmpc1 mir vcp fold1 vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpc2 out vcp fold2 vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmnc1 mir vcn mir_s vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnc2 out vcn out_s vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascodes, about 8 uA each
+xmpc1 mir_hi vcpa fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmpc2 out vcpa fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6
+* The diode side's drain is lifted about 0.27 V to the middle of the output range, so both PMOS
+* cascodes see about the same drain voltage and their DIBL leaves the pair balanced.
+xrls mir_hi mir vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmnc1 mir vcna mir_s vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnc2 out vcna out_s vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * low-voltage cascode mirror, long for matching of the two branches
-xmm1 mir_s mir vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmm2 out_s mir vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmm1 mir_s mir vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmm2 out_s mir vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends cp_amp
+
+* Bias of both amplifiers, kept apart from the pump's cascode biases
+.subckt cp_amp_bias vdd vss ibias vbna vbpa vcpa vcna
+
+* top-source diode, 10 uA from the master
+xmbs vbpa ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmbd vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
+
+* tail diode, 10 uA from the top-source bias
+xmtp vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xmtn vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS cascode gate
+* A diode at the cascodes' current density, its source 0.29 V below vdd through a resistor,
+* so the fold nodes sit as far below vdd and the top sources stay saturated. The cascodes are
+* low-threshold: at ss and -40 C a 1.8 V PMOS would put this gate within 0.15 V of vss.
+xmcps vcpa ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.5 uA
+xrcp vdd cp_r vss sky130_fd_pr__res_high_po w=0.35 l=95
+xmcpd vcpa vcpa cp_r vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* NMOS cascode gate, the same rule, 0.25 V above vss
+xmcns vcna vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2.5 uA
+xmcnd vcna vcna cn_r vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrcn cn_r vss vss sky130_fd_pr__res_high_po w=0.35 l=86
+.ends cp_amp_bias
 
 .subckt cp vdd vss ibias ibias_vco up_a dn_a up_b dn_b int_en pd_en force_up force_dn int_hold trim0 trim1 trim2 trim3 trim4 vctrl vint vref
 
-* bias master, 20 uA into 80 units of 0.25 uA; l=4 for matching of the copies
-xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=80 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmvco ibias_vco ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 uA to the VCO
+* bias master, 20 uA; every copy runs at its 0.25 uA/um at l=4
+xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmvco ibias_vco ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA to the VCO
 
-* trim DAC, Icp = (16 + trim) units into the PMOS reference
-xmdac iref ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdac0 dac0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdac1 dac1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdac2 dac2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdac3 dac3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdac4 dac4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DAC master, 4 uA into sixteen units
+* A unit of w=1 carries about a third less than its share of the w=80 master, so the DAC
+* units copy a master built from units of their own.
+xmds dac_p ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmdp dac_p dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdm dac_g dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xmdg00 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg01 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg02 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg03 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg04 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg05 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg06 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg07 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg08 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg09 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg10 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg11 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg12 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg13 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg14 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg15 dac_g dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trim DAC, Icp = (16 + trim) units of 0.25 uA into the PMOS reference
+* Every unit is its own instance, so each draws its own mismatch.
+xmdac_f00 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f01 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f02 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f03 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f04 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f05 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f06 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f07 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f08 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f09 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f10 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f11 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f12 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f13 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f14 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac_f15 iref dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac0_00 dac0 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac1_00 dac1 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac1_01 dac1 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac2_00 dac2 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac2_01 dac2 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac2_02 dac2 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac2_03 dac2 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac3_00 dac3 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac3_01 dac3 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac3_02 dac3 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac3_03 dac3 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac3_04 dac3 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac3_05 dac3 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac3_06 dac3 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac3_07 dac3 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_00 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_01 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_02 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_03 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_04 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_05 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_06 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_07 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_08 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_09 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_10 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_11 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_12 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_13 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_14 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdac4_15 dac4 dac_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit switches, a few mV at 4 uA
 xmsw0 iref trim0 dac0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -168,7 +260,7 @@ xmnrc vbn vcn nr_s vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 * cascode gate bias, 1 uA each
 * The diodes run at four (PMOS) and ten (NMOS) times the current density of the lane
 * sources, which leaves the sources 0.17 to 0.22 V, just above saturation.
-xmcps vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcps vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcns vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcnd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -182,13 +274,14 @@ xlane_a vdd vss iref vcp vbn vcn up_a dn_a int_gate pd_en force_up force_dn vctr
 xlane_b vdd vss iref vcp vbn vcn up_b dn_b int_gate pd_en force_up force_dn vctrl vint vref vdump cp_lane
 
 * replica amplifier
-xamp vdd vss ibias vcp vcn vint vref cp_amp
+xamp_bias vdd vss ibias vbna vbpa vcpa vcna cp_amp_bias
+xamp vdd vss vbna vbpa vcpa vcna vint vref cp_amp
 
 * dump for the integral cells' idle current
 * An integral event takes its cell's current away from the idle node for one cycle, so that
-* node carries a net current while decisions have one sign. On vref the amplifier's 6 kohm
-* closed-loop output turned this into -0.5 mV (all up) or +0.25 mV (all down), more than the
-* proportional step, and the loop could not slew upwards. A second buffer of vint takes it.
-xamp_dump vdd vss ibias vcp vcn vint vdump cp_amp
+* node carries a net current while decisions have one sign. On vref this moved vref by more
+* than the proportional step, and the loop could not slew upwards. A second buffer of vint
+* takes it.
+xamp_dump vdd vss vbna vbpa vcpa vcna vint vdump cp_amp
 xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF, the same load as vref so the same phase margin
 .ends cp
