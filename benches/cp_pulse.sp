@@ -11,7 +11,7 @@ ibias vdd ibias 20u
 xmvco vco_bias vco_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vvco vco_bias ibias_vco 0
 
-* ck0 as clk_buf drives it, and the real divider for the one-in-nine int_en
+* ck0 as clk_buf drives it, and the real divider for the one-in-21 int_en
 vck ck_src 0 pulse(0 {vdd} 0.2n 60p 60p {period/2-60p} {period})
 rck ck_src ck0 300
 cck ck0 0 10f
@@ -68,11 +68,11 @@ cwire_vctrl vctrl_lf 0 8f
 .control
 set num_threads=1
 save i(vqint) i(vqctrl) v(int_en) v(vdd)
-tran 20p 138n
+tran 20p 235n
 
 * Windows start 0.6 cycle before each rise of int_en, so each holds one enabled cycle,
-* up and down in turn. Three enabled cycles settle the divider, then eight windows
-* (four 18-cycle patterns) are measured; whole patterns also cancel the proportional
+* up and down in turn. One enabled cycle settles the divider, then six windows
+* (three 42-cycle patterns) are measured; whole patterns also cancel the proportional
 * decisions between events.
 let cycle = 1346.8p
 let half = v(vdd)[0] / 2
@@ -80,8 +80,8 @@ let q_int = integ(i(vqint))
 let q_ctrl = integ(i(vqctrl))
 let swing = 0
 let index = 0
-while index < 9
-  let edge_count = index + 4
+while index < 7
+  let edge_count = index + 2
   meas tran rise_at when v(int_en)=$&half rise=$&edge_count
   let t_now = rise_at - 0.6 * cycle
   meas tran q_now find q_int at=$&t_now
@@ -100,12 +100,13 @@ while index < 9
 end
 let span_cycles = (t_last - t_first) / cycle
 
-* One lane's event, and the net charge a lane and event. int_en lags the decisions, so
-* each window also carries a slice of the next, opposite decision; the event taken from
-* the swing is then less than a full cycle's charge and the figure errs high.
-let event = abs(swing) / 16
+* One lane's event, and the net charge a lane and event. Where int_en is late against the
+* decisions, each window also carries a slice of the next, opposite decision, the event
+* taken from the swing shrinks and the figure grows.
+let event = abs(swing) / 12
 let event_fc = event * 1e15
-let error_pct = abs(q_last - q_first) / (16 * event) * 100
+let net_pct = (q_last - q_first) / (12 * event) * 100
+let error_pct = abs(net_pct)
 
 * proportional path: one decision a lane and cycle, its charge from the mid-cycle current
 let t_up = 0.2n + 40.5 * cycle
@@ -115,11 +116,12 @@ let t_dn_end = t_dn + 0.35 * cycle
 meas tran i_up avg i(vqctrl) from=$&t_up to=$&t_up_end
 meas tran i_dn avg i(vqctrl) from=$&t_dn to=$&t_dn_end
 let prop_event_fc = (i_up - i_dn) / 4 * cycle * 1e15
-let prop_error_pct = abs(p_last - p_first) / (144 * prop_event_fc * 1e-15) * 100
+let prop_error_pct = abs(p_last - p_first) / (252 * prop_event_fc * 1e-15) * 100
 
-if abs(span_cycles - 72) < 0.5
+if abs(span_cycles - 126) < 0.5
   if event_fc > 0.3
     echo "event_fc = $&event_fc"
+    echo "net_pct = $&net_pct"
     echo "error_pct = $&error_pct"
   end
   if prop_event_fc > 3

@@ -97,8 +97,8 @@ xmius1 vint int_up_off iu_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmius2 vdump int_up_on iu_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmiud vint int_up_on vint vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* integral down sink, Icp/20; w=6.4 rather than 6 matches the up source at tt
-xmid id_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=15 ad=1.856 as=1.856 pd=13.58 ps=13.58
+* integral down sink, Icp/20; w=6.8 rather than 6 matches the up source
+xmid id_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=15 ad=1.972 as=1.972 pd=14.38 ps=14.38
 xmidc id_d vcn id_s vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmids1 vint int_dn_on id_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmids2 vdump int_dn_off id_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
