@@ -111,7 +111,7 @@ xmidd vint int_dn_off vint vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * tail, 40 uA, four times the bias diode
 xmtail tail vbna vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* native pair, gm for a 1.2 MHz crossing on the 21 pF of vref; wide for offset
+* native pair, gm for a 2.5 MHz crossing on the 21 pF of vref; wide for offset
 xmin1 fold1 inp tail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmin2 fold2 out tail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -147,7 +147,7 @@ xmtp vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128
 xmtn vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS cascode gate
-* A diode at the cascodes' current density, its source 0.29 V below vdd through a resistor,
+* A diode at the cascodes' current density, its source about 0.25 V below vdd through a resistor,
 * so the fold nodes sit as far below vdd and the top sources stay saturated. The cascodes are
 * low-threshold: at ss and -40 C a 1.8 V PMOS would put this gate within 0.15 V of vss.
 xmcps vcpa ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.5 uA
