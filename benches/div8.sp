@@ -42,12 +42,12 @@ if (div_a > 0) & (div_b > div_a) & (en_a > 0) & (en_b > en_a) & (en_fall > en_a)
   print ratio int_en_cycles int_en_width
 end
 
-* fastest band-search rate, 50 % above the VCO rate
-alterparam period=0.8979n
+* fastest band-search rate, twice the VCO rate
+alterparam period=0.6734n
 reset
 tran 5p 120n
 let half = 0.5 * v(vdd)[0]
-let clock = 0.8979e-9
+let clock = 0.6734e-9
 let fdiv_a = -1
 let fdiv_b = -1
 let fen_a = -1

@@ -121,8 +121,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
 
-    # Ten cycles after the settling time are enough here, and keep the bench inside 3 minutes.
-    template = make_template(header, netlist, vdd, cycles=10, tstop=26)
+    # Ten cycles after the settling time are enough here. 40 ns holds them down to 300 MHz,
+    # which the gain points at 0.48 V reach on the low bands.
+    template = make_template(header, netlist, vdd, cycles=10, tstop=40)
 
     vmid = preset_voltage(header, netlist, folder)
     print(f"vmid = {vmid:.4f}")

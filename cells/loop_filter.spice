@@ -2,9 +2,9 @@
 
 .subckt loop_filter vdd vss vctrl vref vint vmid_en
 
-* proportional resistor, 87 ohm: delta-f of 0.5 MHz at 8 uA with the VCO's 720 MHz/V
-xrprop1 vctrl vref vss sky130_fd_pr__res_high_po w=5.73 l=1.78
-xrprop2 vctrl vref vss sky130_fd_pr__res_high_po w=5.73 l=1.78
+* proportional resistor, 153 ohm: delta-f of 0.5 MHz near trim 12 with the drawn VCO's 300 to 600 MHz/V
+xrprop1 vctrl vref vss sky130_fd_pr__res_high_po w=5.73 l=4.1
+xrprop2 vctrl vref vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 
 * ripple capacitor, 1 pf, keeps R*C near 0.2 ns
 xcrip vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

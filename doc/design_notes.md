@@ -138,3 +138,22 @@ integral slope. Over the 20 to 80 % fit window of a 0.3 UI ramp the integral pat
 to the proportional slew. The row still holds at every corner, but with 0.01 MUI/s of margin at
 ff_1v98_85. The integral current (or the enable rate) has to come down by about 2.4 times together
 with the model, which must carry the same integral path for the slew agreement row.
+
+## StrongARM offset under mismatch
+
+With a 3/0.15 µm input pair the latch's input-referred offset had a sigma of 12.8 mV at ss_1v62_85,
+so a 20 mV input failed to resolve in some mismatch samples. The kit scales the nfet threshold
+mismatch by about 1.42 at L = 0.15 µm, so the pair alone gave 11.8 mV and the 1.5/0.15 latch nmos
+added about 6 mV. The pair is now 5/0.3 µm and the latch nmos 3/0.15 µm, which gives a sigma of 5.0 to
+5.4 mV at the four corners (run `strongarm_offset`, 30 samples, schematic). The resolve test drives
+20 mV beyond the largest 3 sigma, 17 mV at ss_1v62_85.
+
+The input area is limited by kickback, which is mostly common mode from the pair's channel charge. A
+6/0.5 µm pair kicked 12.5 mV at ff_1v98_85 against the 10 mV row. 5/0.3 µm peaks at 7.7 mV (ff,
+1.98 V, -40 °C). A clock-to-input neutralising capacitor of 1 to 2.5 fF would help, but the smallest
+MIM cap is about 8 fF, and a small nmos used as a capacitor cost 46 % more clock charge.
+
+The wider latch nmos first left the 0.5 µm precharge devices too weak to reach vdd before the next
+edge at ss, so the latch showed 24 to 39 mV of hysteresis at ss_1v62_m40, and with a 4/0.15 µm latch
+the nominal resolve run there never flipped. The precharge devices are now 1 µm wide, and the
+hysteresis is 1.2 to 4.1 mV at every corner and crossing.
