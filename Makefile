@@ -4,8 +4,9 @@ CORNER ?= tt_1v80_27
 CONFIG := signoff/retimer.toml
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: tran corners slew test signoff cal vco-layout vco-lvs vco-pex jtf step datasheet
+.PHONY: tran corners slew test signoff cal vco-layout vco-lvs vco-pex vco-plot jtf step datasheet
 
 tran: vco-layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -27,8 +28,16 @@ cal jtf step:
 
 vco-layout: build/layout/vco.gds
 
+# Magic reports a script error and still exits 0, so the recipe checks for the GDS it writes.
 build/layout/vco.gds: layout/vco.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+	test -s $@
+
+# The layout plot in the datasheet, drawn from the GDS by KLayout's Python module
+vco-plot: doc/vco_layout.png
+
+doc/vco_layout.png: build/layout/vco.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 vco-lvs: vco-layout
 	signoff run signoff/vco.toml --only drc,lvs

@@ -30,7 +30,7 @@ cb270 b_ck270 0 25f
 .control
 set num_threads=1
 save a_p1 a_n1 a_p2 a_n2 a_p3 a_n3 a_p4 a_n4 b_p1 b_n1 b_p2 b_n2 b_p3 b_n3 b_p4 b_n4 vdd_a vint_b
-tran 20p 60n 0 20p
+tran 20p 120n 0 20p
 let vsup = v(vdd_a)[length(v(vdd_a)) - 1]
 let full = 0.8*vsup
 let half = 0.5*vsup

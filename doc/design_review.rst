@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan and the specification added
-three cases (R11 to R13). Each row gives the failing case, its severity, the fix, and the test or run
+three cases (R11 to R13). A review of the first cut, with its benches run at crossings of the ranges,
+added R14 to R21. Each row gives the failing case, its severity, the fix, and the test or run
 that covers it. "Open" means the covering test is not built yet and the case stands in the pending list.
 
 .. list-table::
@@ -106,3 +107,67 @@ that covers it. "Open" means the covering test is not built yet and the case sta
        cal_done and repeats the frequency pull.
      - A model run with data that arrives late
      - open (FSM, model)
+   * - R14
+     - Slow corner, 1.62 V, calibrated at 85 °C: after a move to -40 °C with the band kept, no control
+       voltage reaches 742.5 MHz. The ring drifted about 13 % between the two temperatures, and the
+       V-to-I ran out of headroom above 1.0 V.
+     - serious
+     - Corner ss_1v62_85 in the lock. Folded V-to-I with a degenerated native pair (gain within 11 %
+       from 0.45 to 1.25 V), a threshold-referenced current and a supply-proportional sink in the
+       band reference, so the band holds across the move.
+     - ``vco_tune.vctrl_moved_v`` and ``drift_pct`` on the extracted VCO; project rows
+       vco_coverage_cal, vco_coverage_moved (0.6 to 1.1 V) and vco_vtoi_gain
+     - runs
+   * - R15
+     - The integral path ramped at 2.4e11 Hz/s, so the fitted slew read 18 to 23 % above the pump-step
+       figure, at the top of the slew window, and a temperature move could push it out.
+     - serious
+     - Integral enable one VCO cycle in 21 (prime to 10) and integral cells at Icp/20, so the slope
+       is at most 6.3e10 Hz/s; the proportional resistor follows the drawn VCO's gain.
+     - Project rows integral_slope and slew_moved (pump-step slew after the move, 0.40 to
+       0.62 MUI/s); ``slew.slew_muis`` and the stretch row
+     - runs
+   * - R16
+     - int_en lagged the decisions by 160 to 320 ps, so each integral window carried a slice of the
+       next decision.
+     - minor
+     - int_en is re-timed by a flop on ck0, so it lands with the decisions.
+     - ``cp_pulse.error_pct`` at most 5 % (project row cp_pulse_error)
+     - runs
+   * - R17
+     - The replica amplifiers' top sources ran in triode; the follow error reached 0.65 mV at ff,
+       1.62 V, 85 °C.
+     - minor
+     - The amplifiers get their own bias cell, which holds the fold nodes about 0.25 V below vdd for
+       the top sources.
+     - ``cp_amp_ac.follow_mv`` at most 0.5 mV (project row cp_amp_follow) and ``rout_ohm``
+     - runs
+   * - R18
+     - Under mismatch the VCO's start from the latched state spread from 1 to 68 ns, and the
+       supply-ramp start took 69.7 ns of the 100 at ss_1v62_m40.
+     - serious
+     - A capacitor from vdd lifts the DAC gates with the supply, so the ring starts as the ramp ends.
+     - Project row vco_startup_mismatch, 30 samples at every corner
+     - runs
+   * - R19
+     - One StrongARM mismatch sample did not resolve a 20 mV input, so its offset exceeded the
+       bench's input.
+     - serious
+     - Input pair 5/0.3 µm, latch nmos 3/0.15 µm, precharge 1 µm.
+     - ``strongarm_offset.offset_mv`` over 30 samples; strongarm_resolve_mismatch drives 20 mV beyond
+       the largest 3 sigma
+     - runs
+   * - R20
+     - The band and trim DAC units were m= copies, which share one mismatch draw, so no run saw their
+       mismatch.
+     - minor
+     - Every unit is its own instance, in the schematic and in the drawn DAC array.
+     - ``cp_match`` samples (trim DAC); vco_startup_mismatch samples (band DAC at start). The band
+       step under mismatch is not run.
+     - runs, band step under mismatch open
+   * - R21
+     - No single divider ratio puts the preset inside 0.77 to 0.93 V over 1.62 to 1.98 V.
+     - minor
+     - The preset is ratiometric (0.763 to 0.952 V); the margin is held as coverage instead.
+     - ``vco_tune.vmid`` and the coverage rows of R14
+     - runs

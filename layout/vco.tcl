@@ -581,19 +581,19 @@ proc stage_rows {} {
     global pfet nfet
     set switches {}
     lappend switches [mos in_nn ${nfet}_lvt 4.5 0.15 {s snn g in_n d out_n b vss}]
-    lappend switches [mos keep_nn ${nfet}_lvt 1 0.15 {s snn g out_p d out_n b vss}]
-    lappend switches [mos keep_pn $pfet 2 0.15 {s spn g out_p d out_n b vdd}]
+    lappend switches [mos keep_nn ${nfet}_lvt 1.5 0.15 {s snn g out_p d out_n b vss}]
+    lappend switches [mos keep_pn $pfet 3 0.15 {s spn g out_p d out_n b vdd}]
     lappend switches [mos in_pn $pfet 9 0.15 {s spn g in_n d out_n b vdd}]
     lappend switches [mos in_pp $pfet 9 0.15 {s spp g in_p d out_p b vdd}]
-    lappend switches [mos keep_pp $pfet 2 0.15 {s spp g out_n d out_p b vdd}]
-    lappend switches [mos keep_np ${nfet}_lvt 1 0.15 {s snp g out_n d out_p b vss}]
+    lappend switches [mos keep_pp $pfet 3 0.15 {s spp g out_n d out_p b vdd}]
+    lappend switches [mos keep_np ${nfet}_lvt 1.5 0.15 {s snp g out_n d out_p b vss}]
     lappend switches {gap 620}
     lappend switches [mos in_np ${nfet}_lvt 4.5 0.15 {s snp g in_p d out_p b vss}]
     set starvers {}
-    lappend starvers [mos starve_pn ${pfet}_lvt 28 0.35 {s vdd g pbias d spn b vdd} 4]
-    lappend starvers [mos starve_pp ${pfet}_lvt 28 0.35 {s vdd g pbias d spp b vdd} 4]
-    lappend starvers [mos starve_np ${nfet}_lvt 20 0.35 {s vss g nbias d snp b vss} 4]
-    lappend starvers [mos starve_nn ${nfet}_lvt 20 0.35 {s vss g nbias d snn b vss} 4]
+    lappend starvers [mos starve_pn ${pfet}_lvt 32 0.35 {s vdd g pbias d spn b vdd} 4]
+    lappend starvers [mos starve_pp ${pfet}_lvt 32 0.35 {s vdd g pbias d spp b vdd} 4]
+    lappend starvers [mos starve_np ${nfet}_lvt 22.4 0.35 {s vss g nbias d snp b vss} 4]
+    lappend starvers [mos starve_nn ${nfet}_lvt 22.4 0.35 {s vss g nbias d snn b vss} 4]
     return [list [list devices $switches] [list devices $starvers]]
 }
 

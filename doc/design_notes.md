@@ -88,9 +88,10 @@ offset for both signs. The second amplifier has its own phase-margin row.
 
 ## Replica amplifier bias
 
-The amplifier's top PMOS sources run in triode at every corner, so each folded branch carries 2 to
-3 µA instead of 10 µA. The amplifier still meets its phase-margin and follow budgets, but its low
-gain is the reason for its high output resistance above. It is left for the block's polishing.
+The amplifier's top PMOS sources ran in triode at every corner, so each folded branch carried 2 to
+3 µA instead of 10 µA, and the follow error reached 0.65 mV at ff, 1.62 V, 85 °C. The amplifiers now
+have their own bias cell, and the follow error is 0.004 to 0.32 mV over 0.5 to 1.2 V at the four
+corners (run `cp_amp_ac`, schematic).
 
 ## Operating point of the whole core at ss_1v62_m40
 
@@ -121,12 +122,10 @@ ngspice puts 1 pS across every junction. At ff_1v98_85 that alone gave ±6 pA in
 ## Integral enable lags the decisions
 
 In a scratch run of the divider and the detector's flop, int_en lagged the decisions by 160 to
-320 ps (tt 210 ps, ss 320 ps, ff 160 ps), so each integral window carries a slice of the next
-decision. `cp_pulse` uses the real divider and flops, so it shows this: under alternating decisions
-the event shrinks to 0.32 to 0.48 fC and the error, taken against the shrunken event, reads 8.1 %
-at tt_1v80_27 against the 10 % row. Latching each lane's decision while the window is open brought
-every corner under 1 % but added 50 MOSFETs and pushed the core over 600. Re-timing int_en in the
-divider so that it lands with the decisions is the better fix and is left for the block's polishing.
+320 ps, so each integral window carried a slice of the next decision and `cp_pulse` read 8.1 % at
+tt_1v80_27. Latching each lane's decision while the window is open brought every corner under 1 %
+but added 50 MOSFETs. int_en now comes from a flop on ck0 in the divider, and `cp_pulse` reads 0.6
+to 2.1 % at the four corners (schematic).
 
 ## Locked slew above the pump-step estimate
 
@@ -138,6 +137,10 @@ integral slope. Over the 20 to 80 % fit window of a 0.3 UI ramp the integral pat
 to the proportional slew. The row still holds at every corner, but with 0.01 MUI/s of margin at
 ff_1v98_85. The integral current (or the enable rate) has to come down by about 2.4 times together
 with the model, which must carry the same integral path for the slew agreement row.
+
+The integral enable is now one VCO cycle in 21 and the integral cells run at Icp/20, so the integral
+slope at the VCO is 3.2e10 to 6.3e10 Hz/s at the four corners and after the temperature moves (run
+`slew_moved`, extracted VCO).
 
 ## StrongARM offset under mismatch
 
@@ -157,3 +160,57 @@ The wider latch nmos first left the 0.5 µm precharge devices too weak to reach 
 edge at ss, so the latch showed 24 to 39 mV of hysteresis at ss_1v62_m40, and with a 4/0.15 µm latch
 the nominal resolve run there never flipped. The precharge devices are now 1 µm wide, and the
 hysteresis is 1.2 to 4.1 mV at every corner and crossing.
+
+## Drawn ring 3.4 times slower than its schematic
+
+The first drawing of the VCO put 25 to 30 fF of wiring on each ring node, against about 11 fF of
+devices, so the extracted ring ran at 84 MHz on its lowest band where the schematic ran at 288 MHz.
+Every pin left its device on metal1 and crossed to a metal3 track, the ring ports ran in full-height
+columns at the stage's right edge, and the links between stages were stretched to the longest one
+(52 µm). Three changes brought the wiring to 18 to 25 fF a node. The stage is two rows, switches above
+starvers, with the ring ports in a gap next to its edge, each running to one edge only. Stages 1 and
+3 are turned so that all eight links lie in one channel between the two rows of stages, and the
+longest link is about 9 µm. Complementary nodes keep quiet nets between their tracks.
+
+That was still too much for the first cut's devices, so the ring was resized for its wiring. The
+switches are 9 µm PMOS and 4.5 µm low-threshold NMOS, the keepers a third of them, and each starver
+carries four times the bias diode's current. The whole core draws 2.56 mA at tt_1v80_27 (run `loop`,
+extracted VCO with quarter-size keepers), against 1.81 mA with the schematic VCO.
+
+## Ring held in its common-mode state
+
+With keepers at a quarter of the switches the ring ran about 15 % faster than with half-size keepers, but
+one mismatch sample at ss_1v62_85 never started from the supply ramp. Each true node sat equal to its
+complement, high and low in turn around the ring (1.42 V and 0.09 V), and the difference grew by only
+10 mV in 110 ns. Four pseudo-differential stages invert the common mode an even number of times, so
+this state is a DC solution, and only the keepers' cross-coupling makes it unstable. At a quarter size
+their loop gain was close to one. Keepers at a third start every sample within 11 ns at ss_1v62_85
+(30 samples), and the starvers went from 3.5 to 4 times the diode to win back the speed.
+
+## Band coverage of the drawn ring
+
+With wiring a fixed share of each node, the drawn ring at ss_1v62_m40 ran 1.5 times slower than at
+ff_1v98_85 on its top band, against 1.2 in the schematic. The band DAC, sixteen always-on units and
+fifteen switched, spans 1.94, which left ss_1v62_m40 on band 15 with no margin. Low-threshold NMOS
+switches took the spread to 1.46. A current of (vdd - Vgs)/R now leaves the fold node, about 9 µA at
+1.8 V, 15 % more at 1.98 V and less at 1.62 V. With fourteen always-on units the selected bands are
+7, 14, 11 and 6 at the four corners (tt, ss cold, ss hot, ff), and the band step stays at most 4.9 %
+(run `vco_tune`, extracted VCO).
+
+At 1.62 V the drawn ring runs 5 to 7 % faster hot than cold, where the schematic ran slower. A larger
+threshold-referenced current cut the drift but also the VCO gain, so the control voltage moved
+further. A degeneration of 32 kΩ with 16 µA tails raised the gain to 39 to 81 %/V, and the moved
+control voltage now stays within 0.63 to 0.92 V at every corner.
+
+## Loop resistor follows the VCO gain
+
+The proportional step is Kvco · Icp · R, so each change of the VCO's gain moved the trim code. With
+the drawn ring's 300 to 600 MHz/V the 87 Ω of the first cut needed trim codes outside the range. R is
+now 153 Ω, and the slew trim lands on codes 8 to 23 at the four corners (run `slew_moved`).
+
+## VCO bench windows
+
+`vco_tune` measured ten cycles in 26 ns, which the low bands of the drawn ring could not fill at
+0.48 V, so the gain point at ff_1v98_85 had no frequency. The window is now 40 ns. In `vco_ring` the
+floor figure, set in the first transient's plot, was gone after the second transient, so each figure
+is printed right after its own run.
