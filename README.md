@@ -25,10 +25,10 @@ calibration codes (band, trim, pd_en, force_up, force_dn, int_hold, vmid_en) as 
 | `strongarm` | StrongARM latch with an SR output latch, NMOS input pair |
 | `bbpd` | Alexander detector: four latches on ck0, ck90, ck180 and ck270, retiming, one up or down per lane and cycle |
 | `cp` | two-lane current-steering charge pump, proportional and integral outputs, 5-bit trim, folded-cascode replica amplifier with a native input pair |
-| `loop_filter` | 87 Ω res_high_po, 1 pF ripple capacitor, 20 pF on vref, 200 pF integral capacitor, vmid preset divider switched at the rails |
-| `vco` | four pseudo-differential current-starved stages with keepers, V-to-I, 4-bit band bank |
+| `loop_filter` | 153 Ω res_high_po, 1 pF ripple capacitor, 20 pF on vref, 200 pF integral capacitor, vmid preset divider switched at the rails |
+| `vco` | four pseudo-differential current-starved stages with keepers, folded native V-to-I, threshold-referenced and supply-proportional band reference, 4-bit band DAC of unit devices; drawn (`layout/vco.tcl`) |
 | `clk_buf` | restores the four quadrature phases to full swing |
-| `div8` | VCO/8 for the calibration, and the integral enable, one VCO cycle in nine |
+| `div8` | VCO/8 for the calibration, and the integral enable, one VCO cycle in 21 |
 | `out_buf` | 2:1 mux to full-rate dout (one lane delayed half a cycle by a latch), and clk_out |
 
 ## Results
@@ -93,10 +93,33 @@ large. The secant steps on the whole netlist take it within 20 ppm before the lo
 Rows that are not met yet, and the parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
 
+## VCO layout
+
+The VCO core is the one drawn block. `layout/vco.tcl` is a Magic script that places the kit's device
+generators in rows, each device in its own guard ring, and wires them on metal2 stubs and metal3
+tracks. The four stages are one cell, placed as the plan's Layout section asks: stages 1 and 3 turned
+above stages 2 and 4, so that all eight links lie in the channel between them and are drawn equally
+long. The V-to-I pair sits in common centroid about its degeneration resistors, and the band DAC is
+one row with the binary groups and master units about the single unit of bit 0, the always-on units
+around them and a dummy at each end.
+
+![VCO layout](doc/vco_layout.png)
+
+| figure | value |
+|---|---|
+| area (`vco.area_um2`) | AREA µm² |
+| wiring capacitance, all nets (`vco.wiring_fF`) | WIRING fF |
+| wiring capacitance of each ring node | RING fF |
+
+DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean in `signoff run signoff/vco.toml`.
+The planted fault `tests/faults/vco_dac_unit_open.patch` leaves one unit of band bit 3 off its bus, and
+LVS catches it.
+
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45
-and the SKY130 kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS from `signoff run` is signed off.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
+Magic and Netgen, KLayout's Python module (in `$PYTHON_EXE`, for the layout plot only) and the SKY130
+kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS from `signoff run` is signed off.
 A verdict of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
@@ -106,8 +129,10 @@ make tran CORNER=tt_1v80_27     # the whole re-timer at one corner; prints the l
 make test                       # known-answer tests of the measurement scripts
 ```
 
-`.ci/run` installs what it uses, runs `make test`, prints `signoff/pending`, and runs `signoff run` on
-every configuration in `signoff/`. It fails on SIGNOFF FAIL.
+`.ci/run` installs what it uses, runs `make test`, draws the VCO, prints `signoff/pending`, and runs
+`signoff run` on every configuration in `signoff/`: `retimer.toml` for every block and the whole
+circuit, and `vco.toml` for the drawn VCO alone (DRC, LVS, extraction, one short bench and the planted
+layout fault). It fails on SIGNOFF FAIL.
 
 | target | what it does |
 |---|---|
@@ -116,7 +141,9 @@ every configuration in `signoff/`. It fails on SIGNOFF FAIL.
 | `make corners` | `signoff run signoff/retimer.toml`, every bench at every corner |
 | `make test` | Python tests |
 | `make cal`, `make jtf`, `make step` | not built yet (the model and the calibration logic); they stop with a message |
-| `make vco-layout`, `make vco-lvs`, `make vco-pex` | not built yet (the VCO layout); they stop with a message |
+| `make vco-layout` | draws the VCO core into `build/layout/vco.gds` with Magic |
+| `make vco-lvs`, `make vco-pex` | DRC and LVS of the drawn VCO, and its extracted netlist in `build/extracted/vco.spice` |
+| `make vco-plot` | redraws `doc/vco_layout.png` from the GDS |
 | `make datasheet` | not built yet; it stops with a message |
 
 ## How the whole-circuit runs start

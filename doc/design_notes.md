@@ -170,7 +170,8 @@ columns at the stage's right edge, and the links between stages were stretched t
 (52 µm). Three changes brought the wiring to 18 to 25 fF a node. The stage is two rows, switches above
 starvers, with the ring ports in a gap next to its edge, each running to one edge only. Stages 1 and
 3 are turned so that all eight links lie in one channel between the two rows of stages, and the
-longest link is about 9 µm. Complementary nodes keep quiet nets between their tracks.
+longest link is about 9 µm. Complementary nodes keep quiet nets between their tracks. With the final devices below, which are
+larger, the wiring is 22 to 28 fF a node.
 
 That was still too much for the first cut's devices, so the ring was resized for its wiring. The
 switches are 9 µm PMOS and 4.5 µm low-threshold NMOS, the keepers a third of them, and each starver
