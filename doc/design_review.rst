@@ -126,7 +126,7 @@ that covers it. "Open" means the covering test is not built yet and the case sta
        is at most 6.3e10 Hz/s; the proportional resistor follows the drawn VCO's gain.
      - Project rows integral_slope and slew_moved (pump-step slew after the move, 0.40 to
        0.62 MUI/s); ``slew.slew_muis`` and the stretch row
-     - runs
+     - block rows run; ``slew.slew_muis`` with the drawn VCO open at three corners
    * - R16
      - int_en lagged the decisions by 160 to 320 ps, so each integral window carried a slice of the
        next decision.

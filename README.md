@@ -33,59 +33,76 @@ calibration codes (band, trim, pd_en, force_up, force_dn, int_hold, vmid_en) as 
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, in one
-run of `.ci/run` (`signoff run signoff/retimer.toml`) on this machine. No block is drawn yet, so no
-figure comes from an extracted layout, and the real-number model is not built yet, so none comes from
-the model. That run ends in SIGNOFF OPEN: every item that failed stands in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` in a clean clone on this machine (`signoff run
+signoff/retimer.toml`, then `signoff run signoff/vco.toml`). The VCO is its extracted layout
+(capacitance only) in every bench that holds it, the whole-circuit `loop` and `slew` included. Every
+other block is its schematic, with junction areas and estimated wire loads. The real-number model is
+not built yet, so no figure comes from the model. The run ends in SIGNOFF OPEN for the re-timer, with
+every item that failed in `signoff/pending`, and in SIGNOFF PASS for the drawn VCO.
 
 Locked rows of the specification:
 
-| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
-|---|---|---|---|---|
-| VCO control voltage at 742.5 MHz, selected band (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.877 | 0.772 | 0.947 |
-| same band after the temperature moves (`vco_tune.vctrl_moved_v`) | 0.5 to 1.2 V | 0.961 (to -40 °C), 0.826 (to 85 °C) | 0.586 | 1.046 |
-| VCO start-up (`vco_start.start_ns`, latched state and supply ramp) | at most 100 ns | 5.8, 69.2 | 3.0, 69.7 | 5.9, 27.4 |
-| charge-pump up/down mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.34 | 1.62 | 1.22 |
-| replica amplifier phase margin (`cp_amp_ac.pm_deg`) | at least 60° | 86.9 | 86.8 | 86.6 |
-| locked phase slew (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.603 | 0.588 | 0.610 |
-| sampling errors (`loop.errors`) | 0 | 0 | 0 | 0 |
-| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.024 | (0.037) | (0.015) |
-| supply current while locked (`loop.idd_ma`) | at most 6 mA | 1.65 | (1.48) | (1.90) |
-| slew agreement, model against transistors | at most 15 % | not measured: the model is not built yet | | |
-| jitter-transfer 3 dB point and step settling (model) | 1.1 to 1.8 MHz, 1.5 µs | not measured: the model is not built yet | | |
-| calibration logic rows | | not measured: the calibration logic is not built yet | | |
+| row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
+|---|---|---|---|---|---|
+| VCO control voltage at 742.5 MHz, selected band (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.838 | 0.742 | 0.778 | 0.974 |
+| same band after the temperature moves (`vco_tune.vctrl_moved_v`) | 0.5 to 1.2 V | 0.849 (to -40 °C), 0.856 (to 85 °C) | 0.633 | 0.898 | 0.917 |
+| VCO start-up (`vco_start.start_ns`, latched state and supply ramp) | at most 100 ns | 2.2, 10.4 | 1.5, 10.7 | 2.5, 10.0 | 3.2, 10.3 |
+| charge-pump up/down mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.20 | 1.44 | 1.07 | 1.05 |
+| replica amplifier phase margin (`cp_amp_ac.pm_deg`) | at least 60° | 80.7 | 81.7 | 81.7 | 79.2 |
+| locked phase slew (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.526 | not measured | not measured | not measured |
+| sampling errors (`loop.errors`) | 0 | 0 | 0 | 0 | 0 |
+| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.034 | (0.041) | (0.045) | (0.040) |
+| supply current while locked (`loop.idd_ma`) | at most 6 mA | 2.71 | (2.38) | (2.46) | (3.27) |
+| slew agreement, model against transistors | at most 15 % | not measured: the model is not built yet | | | |
+| jitter-transfer 3 dB point and step settling (model) | 1.1 to 1.8 MHz, 1.5 µs | not measured: the model is not built yet | | | |
+| calibration logic rows | | not measured: the calibration logic is not built yet | | | |
 
-Figures in parentheses are printed at corners where the specification sets no limit. The stretch row
-for slew within 10 % of 0.5 MUI/s is missed at every corner (0.588 to 0.610 MUI/s), because the
-integral path adds to the proportional slew during a 0.3 UI ramp (see the design notes).
+Figures in parentheses are printed at corners where the specification sets no limit. The locked slew
+is met at tt_1v80_27 only. With the drawn VCO the rising ramp runs at about twice the rate of the
+falling one (0.704 against 0.348 MUI/s at tt_1v80_27), and at the other three corners the falling ramp
+does not reach 80 % of its step within the bench's 0.7 µs, so `slew` prints no figure. The cause is
+not found yet, and the row stands in `signoff/pending`. The stretch row for slew within 10 % of
+0.5 MUI/s is not measured for the same reason.
 
 Rows of the project's own:
 
-| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
-|---|---|---|---|---|
-| net charge error per integral event (`cp_pulse.error_pct`) | at most 10 % | 8.1 | 4.9 | 4.8 |
-| phase margin of the integral dump buffer (`cp_amp_ac.pm_dump_deg`) | at least 60° | 87.0 | 87.0 | 86.8 |
-| leakage into vint with every path off (`lf_hold.leak_pa`) | at most 10 pA | 0.14 | 0.01 | 1.94 |
-| StrongARM, 20 mV resolved (`strongarm.resolve_ps`) | at most 673 ps | 296 | 393 | 244 |
-| StrongARM kickback (`strongarm.kickback_mv`) | at most 10 mV | 3.5 | 2.8 | 4.1 |
-| integral enable period (`div8.int_en_cycles`) | 8.5 to 9.5 cycles | 9.0 | 9.0 | 9.0 |
-| divide ratio at 1.5 times the VCO rate (`div8.ratio_fast`) | 7.9 to 8.1 | 8.000 | 8.000 | 8.000 |
+| row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
+|---|---|---|---|---|---|
+| control voltage at the selected band (`vco_tune.vctrl_cal_v`), extracted VCO | 0.6 to 1.1 V | 0.838 | 0.742 | 0.778 | 0.974 |
+| the same after the temperature move (`vco_tune.vctrl_moved_v`) | 0.6 to 1.1 V | 0.849, 0.856 | 0.633 | 0.898 | 0.917 |
+| band step around the selected band (`vco_tune.band_step_pct`) | at most 6 % | 3.92 | 2.09 | 2.25 | 4.86 |
+| V-to-I gain at 0.45 and 1.25 V against the preset (`vco_vtoi.vtoi_spread_pct`) | at most 25 % | 4.2 | 11.1 | 6.5 | 8.2 |
+| VCO start-up, worst of 30 mismatch samples (`vco_start.start_ns`) | at most 100 ns | 10.6 | 11.1 | 10.9 | 10.4 |
+| pump-step slew after the temperature move (`slew_moved.slew_moved_muis`) | 0.40 to 0.62 MUI/s | 0.494, 0.485 | 0.559 | 0.456 | 0.534 |
+| integral slope at the VCO, at the corner and after the move (`slew_moved.integral_slope_hz_s`) | at most 1e11 Hz/s | 4.6e10 | 3.7e10 | 3.4e10 | 6.5e10 |
+| net charge error per integral event (`cp_pulse.error_pct`) | at most 5 % | 0.56 | 1.30 | 2.13 | 1.28 |
+| replica amplifier follow error at 0.5, 0.85, 1.2 V (`cp_amp_ac.follow_mv`) | at most 0.5 mV | 0.13, 0.03, 0.14 | 0.14, 0.04, 0.18 | 0.18, 0.06, 0.32 | 0.12, 0.004, 0.16 |
+| phase margin of the integral dump buffer (`cp_amp_ac.pm_dump_deg`) | at least 60° | 80.2 | 81.2 | 81.2 | 78.6 |
+| leakage into vint with every path off (`lf_hold.leak_pa`) | at most 10 pA | 0.14 | 0.01 | 1.75 | 1.94 |
+| StrongARM offset, 3 sigma of 30 samples (`strongarm_offset.offset_mv`) | within ±25 mV | -16.2, +14.3 | -16.2, +14.2 | -17.0, +15.3 | -15.9, +14.0 |
+| StrongARM, 20 mV beyond 3 sigma resolved (`strongarm.resolve_ps`), nominal and worst of 30 samples | at most 673 ps | 304, 313 | 386, 398 | 420, 435 | 260, 267 |
+| StrongARM kickback (`strongarm.kickback_mv`) | at most 10 mV | 6.6 | 5.5 | 5.7 | 7.5 |
+| integral enable period (`div8.int_en_cycles`) | 20.5 to 21.5 cycles | 21.0 | 21.0 | 21.0 | 21.0 |
+| divide ratio at twice the VCO rate (`div8.ratio_fast`) | 7.9 to 8.1 | 8.000 | 8.000 | 8.000 | 8.000 |
+| VCO alone, lowest band at vctrl = 0 V (`vco_ring.floor_mhz`, `vco.toml`) | at least 100 MHz | 206 | 254 | 267 | 151 |
+| VCO alone, highest band at the preset (`vco_ring.top_mhz`, `vco.toml`) | at most 1485 MHz | 944 | 766 | 798 | 987 |
 
 Figures the benches print beside the rows, from the same runs:
 
-| figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
-|---|---|---|---|
-| preset vint, `vmid` (V) | 0.857 | 0.763 | 0.952 |
-| band, trim | 4, 18 | 11, 21 | 3, 17 |
-| VCO gain at the band (%/V) | 92.2 | 77.0 | 103.5 |
-| slew predicted from the forced pump step (MUI/s) | 0.507 | 0.497 | 0.495 |
-| start error of the block search on the whole core (ppm) | +13290 | -5526 | +30810 |
-| vint correction by secant steps (mV) | -14.48 | +7.14 | -29.87 |
-| start error after the correction, `start_ppm` | -0.40 | +0.42 | -3.29 |
-| rising and falling ramp (MUI/s) | 0.721, 0.485 | 0.756, 0.420 | 0.707, 0.512 |
-| slew offset, `offset_muis` (MUI/s) | 0.118 | 0.168 | 0.097 |
-| dout eye opening (UI) | 0.877 | 0.818 | 0.889 |
-| replica amplifier follow error at 0.5, 0.85, 1.2 V (mV) | 0.04, 0.12, 0.34 | 0.04, 0.10, 0.31 | 0.03, 0.14, 0.37 |
+| figure | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
+|---|---|---|---|---|
+| preset vint, `vmid` (V) | 0.857 | 0.763 | 0.778 | 0.952 |
+| band, trim | 7, 11 | 14, 24 | 11, 25 | 6, 8 |
+| VCO gain at the band (%/V) | 65.9 | 44.0 | 38.8 | 81.1 |
+| VCO gain at 0.5 and 1.2 V (%/V) | 103.8, 41.9 | 61.5, 23.6 | 57.4, 23.0 | 156.9, 60.6 |
+| drift with the band and vctrl kept, 85 °C against -40 °C (%) | -0.3 | 4.6 | 5.2 | -4.9 |
+| slew predicted from the forced pump step (MUI/s) | 0.496 | 0.504 | 0.505 | 0.500 |
+| start error of the block search on the whole core (ppm) | +13345 | +769 | +5060 | +26494 |
+| vint correction by secant steps (mV) | -20.46 | -1.75 | -12.96 | -32.52 |
+| start error after the correction, `start_ppm` | -1.53 | -6.79 | -0.07 | +0.74 |
+| rising and falling ramp (MUI/s) | 0.704, 0.348 | not printed | not printed | not printed |
+| dout eye opening (UI) | 0.820 | 0.765 | 0.803 | 0.818 |
+| replica amplifier closed-loop output resistance at 0.5 to 1.2 V (Ω) | 2635 to 2843 | 2307 to 2477 | 3060 to 3260 | 2921 to 3120 |
 
 The block search runs on the VCO and clock buffer alone, so its start error on the whole core is
 large. The secant steps on the whole netlist take it within 20 ppm before the locked runs start.
@@ -105,11 +122,13 @@ around them and a dummy at each end.
 
 ![VCO layout](doc/vco_layout.png)
 
+The plot is generated from the GDS by `make vco-plot` (`layout/plot.py`).
+
 | figure | value |
 |---|---|
-| area (`vco.area_um2`) | AREA µm² |
-| wiring capacitance, all nets (`vco.wiring_fF`) | WIRING fF |
-| wiring capacitance of each ring node | RING fF |
+| area (`vco.area_um2`) | 34 679 µm² |
+| wiring capacitance, all nets (`vco.wiring_fF`) | 1956 fF |
+| wiring capacitance of each ring node | 22 to 28 fF |
 
 DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean in `signoff run signoff/vco.toml`.
 The planted fault `tests/faults/vco_dac_unit_open.patch` leaves one unit of band bit 3 off its bus, and
@@ -165,24 +184,30 @@ each pin. Every output is loaded with 100 fF.
 
 ## CPU time
 
-CPU time of one run of each bench at tt_1v80_27, on this machine with other runs sharing its
-8 cores. The `minutes` of each bench in `signoff/retimer.toml` is set from these.
+Time of one run of each bench, read from the run folders of the clean-clone run above, with every
+core busy. Each run is one ngspice thread, so these are close to its CPU time; `slew` runs its two
+ramps in two threads. The `minutes` of each bench in `signoff/retimer.toml` is set above these.
 
-| bench | CPU time |
+| bench | time of one run |
 |---|---|
-| `vco_tune` | 47 to 62 s |
-| `vco_start` | 16 to 17 s |
-| `cp_match` | 4.5 to 6 s a sample, 30 samples |
-| `cp_amp_ac` | about 4 s |
-| `cp_pulse` | about 30 s |
-| `lf_hold` | 2 to 3 s |
-| `strongarm` | about 15 s |
-| `div8` | about 26 s |
-| `loop` | 17.3 min (a 50 ns slice of its locked run takes 43 s) |
-| `slew` | 30.0 min in two threads, 18.1 min wall |
+| `vco_tune` | 2.6 to 3.2 min a corner |
+| `vco_vtoi` | under 1 s |
+| `vco_start` | 47 to 51 s a corner; 23 to 32 s a sample, 30 samples a corner |
+| `slew_moved` | 2.3 to 2.6 min a corner |
+| `cp_match` | 7 to 19 s a sample, 30 samples a corner |
+| `cp_amp_ac` | 4 to 5 s |
+| `cp_pulse` | 1.6 to 2.2 min |
+| `lf_hold` | 2 to 4 s |
+| `strongarm` | 2 to 3 s; 1.4 to 2.8 s a sample |
+| `strongarm_offset` | 2.1 to 3.5 s a sample |
+| `div8` | 45 to 50 s |
+| `loop` | 31 to 36 min a corner |
+| `slew` | 36 to 38 min a corner, in two threads |
+| `vco_ring` (`vco.toml`) | under 40 s for the four corners |
 
-One whole run of `.ci/run` (tests, then `signoff run signoff/retimer.toml` with its planted fault)
-took 24.8 min of wall time and 178 min of CPU time in a clean clone with an empty HOME.
+One whole run of `.ci/run` (tests, the VCO drawing, then
+both configurations with their planted faults) took 51.0 min of wall time on 8 cores in a clean clone with an
+empty HOME.
 
 ## Documents
 

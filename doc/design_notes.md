@@ -215,3 +215,16 @@ now 153 Ω, and the slew trim lands on codes 8 to 23 at the four corners (run `s
 0.48 V, so the gain point at ff_1v98_85 had no frequency. The window is now 40 ns. In `vco_ring` the
 floor figure, set in the first transient's plot, was gone after the second transient, so each figure
 is printed right after its own run.
+
+## Locked slew with the drawn VCO
+
+With the extracted VCO the two ramps of `slew` differ by a factor of two: 0.704 MUI/s rising and
+0.348 MUI/s falling at tt_1v80_27, against 0.568 and 0.512 with the schematic VCO. At the other three
+corners the falling ramp does not reach 80 % of its step within the bench's 0.7 µs, so the bench stops
+without a figure. The clock frequency in 0.1 µs windows shows the cause in part. After the rising ramp
+the loop locks with vctrl 0.24 mV above vint, although the open-loop start check with the detector off
+put 742.5 MHz at vctrl = vint. With the detector running, the VCO is about 160 ppm slow at the same
+control voltage, so the proportional path spends part of its upward swing on holding the frequency.
+Synchronous 1.7 mV pulses on vctrl moved the extracted VCO alone by only 11 to 15 ppm, so the shift
+comes from the running core (the detector's clock load or the pump's idle currents), not from the
+VCO's response to the pulses. This is not fixed yet.
