@@ -85,7 +85,7 @@ Rows of the project's own:
 | integral enable period (`div8.int_en_cycles`) | 20.5 to 21.5 cycles | 21.0 | 21.0 | 21.0 | 21.0 |
 | divide ratio at twice the VCO rate (`div8.ratio_fast`) | 7.9 to 8.1 | 8.000 | 8.000 | 8.000 | 8.000 |
 | VCO alone, lowest band at vctrl = 0 V (`vco_ring.floor_mhz`, `vco.toml`) | at least 100 MHz | 206 | 254 | 267 | 151 |
-| VCO alone, highest band at the preset (`vco_ring.top_mhz`, `vco.toml`) | at most 1485 MHz | 944 | 766 | 798 | 987 |
+| VCO alone, highest band at the preset (`vco_ring.top_mhz`, `vco.toml`) | at most 1114 MHz | 944 | 766 | 798 | 987 |
 
 Figures the benches print beside the rows, from the same runs:
 
