@@ -22,6 +22,8 @@ DIN_EDGE = 100e-12
 DRIVER_OHMS = 2000
 LOAD = 100e-15
 START_PPM = 20
+START_STOP = 60e-9
+START_SETTLE = 12e-9
 SECANT_STEPS = 3
 RING_NODES = ("p1", "n2", "p3", "n4", "n1", "p2", "n3", "p4")
 # Snapshot with p3, n4, n1 and p2 high: at ss_1v62_m40 the operating point converges from this
@@ -170,13 +172,20 @@ def open_loop(run, band, trim, vint, delay, stop, name):
 
 
 def start_check(run, band, trim, vint, name):
-    """Frequency error of the start, from clock edges 10 to 28 of a 40 ns open-loop run with the
-    input at zero delay; the run is returned too, as the lock scan's first probe."""
-    time, wave = open_loop(run, band, trim, vint, 0.0, 40e-9, name)
+    """Frequency error of the start, from a line fitted through every clock edge after the first
+    START_SETTLE of a START_STOP open-loop run with the input at zero delay; the run is returned
+    too, as the lock scan's first probe.
+
+    The running detector moves each edge by up to about 2.5 ps with the data, so two edges 18
+    cycles apart read the frequency only to about +-150 ppm; the fit through some 35 edges reads
+    it to about 10 ppm."""
+    time, wave = open_loop(run, band, trim, vint, 0.0, START_STOP, name)
     edges = phase.crossings(time, wave["clk_out"], run.vdd / 2, "rise")
-    if len(edges) < 28:
-        raise phase.MeasureError(f"{name}: {len(edges)} clock edges in 40 ns")
-    return (18 / (edges[27] - edges[9]) / F_VCO - 1) * 1e6, (time, wave)
+    edges = edges[edges > START_SETTLE]
+    if len(edges) < 30:
+        raise phase.MeasureError(f"{name}: {len(edges)} clock edges between {START_SETTLE * 1e9:g} "
+                                 f"and {START_STOP * 1e9:g} ns")
+    return (phase.mean_frequency(edges) / F_VCO - 1) * 1e6, (time, wave)
 
 
 def majority(time, wave, vdd, name):

@@ -21,9 +21,10 @@ that covers it. "Open" means the covering test is not built yet and the case sta
        (0.25 MHz) and relaxes with a 2.5 us time constant, longer than the run, so slew reads 20 % low
        and the loop can slip.
      - blocking
-     - Start codes from block searches at the same corner, then a 40 ns open-loop run on the whole
-       netlist and one secant step of vint when the start is more than 20 ppm off. Slew is the mean of
-       a rising and a falling ramp.
+     - Start codes from block searches at the same corner, then a 60 ns open-loop run on the whole
+       netlist, its frequency from a line through every clock edge after 12 ns, and up to three
+       secant steps of vint while the start is more than 20 ppm off. Slew is the mean of a rising and
+       a falling ramp.
      - ``loop.start_ppm``, ``loop.vint_step_mv``, ``slew.offset_muis``
      - runs
    * - R2
@@ -126,7 +127,7 @@ that covers it. "Open" means the covering test is not built yet and the case sta
        is at most 6.3e10 Hz/s; the proportional resistor follows the drawn VCO's gain.
      - Project rows integral_slope and slew_moved (pump-step slew after the move, 0.40 to
        0.62 MUI/s); ``slew.slew_muis`` and the stretch row
-     - block rows run; ``slew.slew_muis`` with the drawn VCO open at three corners
+     - runs
    * - R16
      - int_en lagged the decisions by 160 to 320 ps, so each integral window carried a slice of the
        next decision.
@@ -162,9 +163,11 @@ that covers it. "Open" means the covering test is not built yet and the case sta
        mismatch.
      - minor
      - Every unit is its own instance, in the schematic and in the drawn DAC array.
-     - ``cp_match`` samples (trim DAC); vco_startup_mismatch samples (band DAC at start). The band
-       step under mismatch is not run.
-     - runs, band step under mismatch open
+     - ``cp_match`` samples (trim DAC); vco_startup_mismatch samples (band DAC at start);
+       ``vco_band_dac`` samples, the band DAC's step error against its mean step at every code
+       (project row vco_band_dnl_mismatch, at most 0.5 LSB, 30 samples at every corner). The
+       frequency step between bands under mismatch is not simulated.
+     - runs
    * - R21
      - No single divider ratio puts the preset inside 0.77 to 0.93 V over 1.62 to 1.98 V.
      - minor

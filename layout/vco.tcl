@@ -637,7 +637,7 @@ proc bias_rows {} {
     lappend mirrors [mos ctat_out $lvt 16 1 {s vdd g nctat d nfold b vdd} 2]
     lappend mirrors [mos fold_cascode $lvt 32 0.5 {s nfold g sb d nsum b nfold} 4]
 
-    # V-to-I pair in common centroid about its degeneration, then the divider and the threshold reference
+    # V-to-I pair in common centroid about its degeneration, then the interleaved divider and the threshold reference
     set vtoi {}
     lappend vtoi [mos vtoi_a1 $native 5 0.8 {d vdd g vctrl s sa b vss}]
     lappend vtoi [mos vtoi_b1 $native 5 0.8 {d nfold g vmidr s sb b vss}]
@@ -645,10 +645,12 @@ proc bias_rows {} {
     lappend vtoi [res degeneration_2 16 {plus sb minus sdeg b vss}]
     lappend vtoi [mos vtoi_b2 $native 5 0.8 {d nfold g vmidr s sb b vss}]
     lappend vtoi [mos vtoi_a2 $native 5 0.8 {d vdd g vctrl s sa b vss}]
+    # The preset copy's upper pair (1, 2) and lower pair (3, 4) interleaved as 1 3 4 2, so both
+    # halves share one centroid and a gradient along the row leaves vmidr at half of vdd.
     lappend vtoi [res divider_1 50 {plus vdd minus vr1 b vss}]
-    lappend vtoi [res divider_2 50 {plus vmidr minus vr1 b vss}]
     lappend vtoi [res divider_3 50 {plus vmidr minus vr3 b vss}]
     lappend vtoi [res divider_4 50 {plus vss minus vr3 b vss}]
+    lappend vtoi [res divider_2 50 {plus vmidr minus vr1 b vss}]
     lappend vtoi [res ctat_resistor 60 {plus nctg minus vss b vss}]
     lappend vtoi [mos ctat_cascode $native 4 0.8 {d nctat g nctat_in s nctg b vss}]
     lappend vtoi [res supply_resistor 40 {plus vdd minus nsup b vss}]

@@ -29,6 +29,21 @@ def crossings(time, volts, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def mean_frequency(edges):
+    """Frequency of a clock from a least-squares line through its edge times against the cycle count.
+
+    Every edge weighs in, so an edge's own jitter moves the figure by about 1/N of what it does
+    when only the first and last edges are taken.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 3 or not np.all(np.isfinite(edges)):
+        raise MeasureError("a frequency needs three or more finite edge times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    slope, _ = np.polyfit(np.arange(len(edges)), edges, 1)
+    return float(1 / slope)
+
+
 def clock_phase(edges, period, unit, reference=0.0, input_phase=None):
     """Phase of each clock edge against an ideal clock, in units of `unit`, unwrapped.
 

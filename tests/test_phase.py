@@ -142,3 +142,23 @@ def test_eye_opening_of_a_known_spread():
 def test_eye_opening_refuses_too_few_transitions():
     with pytest.raises(MeasureError):
         phase.eye_opening([1e-9], UI)
+
+
+def test_mean_frequency_of_a_jittered_clock_is_its_own():
+    # Alternating +-2.5 ps on every edge, the size of the data-dependent edge jitter of the
+    # whole core: the two end edges alone would be off by up to 5 ps over the window.
+    count = 36
+    edges = np.arange(count) * PERIOD + 2.5e-12 * (-1.0) ** np.arange(count)
+    f = phase.mean_frequency(edges)
+    assert abs(f * PERIOD - 1) < 1e-5
+
+
+def test_mean_frequency_follows_a_known_offset():
+    edges = 10e-9 + np.arange(50) * PERIOD / (1 + 100e-6)
+    assert abs(phase.mean_frequency(edges) * PERIOD - (1 + 100e-6)) < 1e-9
+
+
+@pytest.mark.parametrize("edges", [[0.0, 1e-9], [0.0, 2e-9, 1e-9], [0.0, float("nan"), 2e-9]])
+def test_mean_frequency_refuses_too_few_or_garbled_edges(edges):
+    with pytest.raises(MeasureError):
+        phase.mean_frequency(edges)

@@ -118,7 +118,8 @@ tracks. The four stages are one cell, placed as the plan's Layout section asks: 
 above stages 2 and 4, so that all eight links lie in the channel between them and are drawn equally
 long. The V-to-I pair sits in common centroid about its degeneration resistors, and the band DAC is
 one row with the binary groups and master units about the single unit of bit 0, the always-on units
-around them and a dummy at each end.
+around them and a dummy at each end. The preset copy's four divider resistors are interleaved,
+upper and lower pairs about one centroid.
 
 ![VCO layout](doc/vco_layout.png)
 
@@ -127,7 +128,7 @@ The plot is generated from the GDS by `make vco-plot` (`layout/plot.py`).
 | figure | value |
 |---|---|
 | area (`vco.area_um2`) | 34 679 µm² |
-| wiring capacitance, all nets (`vco.wiring_fF`) | 1956 fF |
+| wiring capacitance, all nets (`vco.wiring_fF`) | 1957 fF |
 | wiring capacitance of each ring node | 22 to 28 fF |
 
 DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean in `signoff run signoff/vco.toml`.
@@ -171,7 +172,8 @@ Until the model exists, the `loop` and `slew` benches find their own start codes
 calibration's rules, inside the same command bench and at the same corner. The band is the one
 nearest 742.5 MHz at the vint that the real preset divider gives, vint is then searched on the VCO
 block, and the trim is the code whose forced up and down pump step gives the slew nearest 0.5 MUI/s.
-A 40 ns run of the whole core with the detector off then measures the start frequency, and secant
+A 60 ns run of the whole core with the detector off then measures the start frequency from a line
+fitted through every clock edge after 12 ns (the data moves single edges by a few ps), and secant
 steps of vint bring it within 20 ppm. Short runs with the detector off then hold the input at four
 delays and bisect between them to find the delay at which the decisions change from up to down, so
 the locked run starts at the lock point. Both benches print the block search's vint, the correction and the final start error.

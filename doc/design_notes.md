@@ -23,7 +23,9 @@ The band and control-voltage search runs on the VCO and clock buffer alone. On t
 same vint ran 13300 ppm fast at tt_1v80_27 (752.4 MHz), because the latches, the output mux and the
 divider load the clock buffer differently from the block bench. One secant step from the block's gain
 left 36 ppm, still outside the 20 ppm start window. The start check now iterates the secant step up to
-three times on the whole netlist. Two steps reach 0.5 ppm at tt_1v80_27 (run `loop`, schematic).
+three times on the whole netlist. Two steps reach 0.5 ppm at tt_1v80_27 (run `loop`, schematic). That
+figure came from the two-edge reading that "Locked slew with the drawn VCO" below found about 130 ppm
+off; the start check now fits all its edges.
 
 ## Solver choice moves the frequency
 
@@ -218,13 +220,25 @@ is printed right after its own run.
 
 ## Locked slew with the drawn VCO
 
-With the extracted VCO the two ramps of `slew` differ by a factor of two: 0.704 MUI/s rising and
-0.348 MUI/s falling at tt_1v80_27, against 0.568 and 0.512 with the schematic VCO. At the other three
-corners the falling ramp does not reach 80 % of its step within the bench's 0.7 µs, so the bench stops
-without a figure. The clock frequency in 0.1 µs windows shows the cause in part. After the rising ramp
-the loop locks with vctrl 0.24 mV above vint, although the open-loop start check with the detector off
-put 742.5 MHz at vctrl = vint. With the detector running, the VCO is about 160 ppm slow at the same
-control voltage, so the proportional path spends part of its upward swing on holding the frequency.
-Synchronous 1.7 mV pulses on vctrl moved the extracted VCO alone by only 11 to 15 ppm, so the shift
-comes from the running core (the detector's clock load or the pump's idle currents), not from the
-VCO's response to the pulses. This is not fixed yet.
+With the extracted VCO the two ramps of `slew` differed by a factor of two: 0.704 MUI/s rising and
+0.348 MUI/s falling at tt_1v80_27 (clean-clone run at commit 9d48604). At the other three corners the
+falling ramp did not reach 80 % of its step within the bench's 0.7 µs, so the bench stopped without a
+figure.
+
+Cause: the start check read the frequency wrongly. It took the time between clock edges 10 and 28
+of a 40 ns open-loop run. With the detector running, each edge moves by up to about 2.5 ps with the
+data, and every start check sends the same data at the same delay, so those two edges carried the
+same error each time: the two-edge reading was 120 to 155 ppm above a line fitted through all the
+edges, at all four corners (read off the `start_check*.txt` tables of that run). A 400 ns open-loop run
+at tt_1v80_27 put the true start at -119 ppm where the check had read -1.5 ppm. The loop therefore
+started about 120 ppm slow, and the integral path, at most 6.5e10 Hz/s, cannot take that out within
+the bench's 0.8 µs. A frequency offset of 120 ppm moves the phase by 0.18 MUI/s by itself, which is
+the offset the bench printed (0.178 MUI/s); it adds to one ramp and takes from the other. The
+schematic VCO's smaller offset (0.028 MUI/s) was this error landing differently. An earlier block run
+(vctrl pulses on the extracted VCO alone) had already shown that the VCO's own response was not the
+cause.
+
+Fix: the start check fits a line through every rising edge after 12 ns of a 60 ns run
+(`phase.mean_frequency`, with known-answer tests); on the same 400 ns run the fit over 13 to 38 ns
+read -116 ppm against the true -119. `slew` at ss_1v62_m40 with the fix (`signoff sim`, extracted
+VCO): rising 0.567, falling 0.541 MUI/s, offset 0.013, slew 0.554 MUI/s, against no figure before.
