@@ -610,14 +610,14 @@ proc dac_order {} {
 proc dac_row {} {
     global nfet
     set drains {m nsum on pbias b0 dac0 b1 dac1 b2 dac2 b3 dac3}
-    set items [list [mos dummy_l $nfet 1 1 {s vss g vss d vss b vss}]]
+    set items [list [mos dummy_l $nfet 1.5 1.5 {s vss g vss d vss b vss}]]
     set count [dict create]
     foreach unit [dac_order] {
         dict incr count $unit
         set net [dict get $drains $unit]
-        lappend items [mos unit_${unit}_[dict get $count $unit] $nfet 1 1 [list s vss g nsum d $net b vss]]
+        lappend items [mos unit_${unit}_[dict get $count $unit] $nfet 1.5 1.5 [list s vss g nsum d $net b vss]]
     }
-    lappend items [mos dummy_r $nfet 1 1 {s vss g vss d vss b vss}]
+    lappend items [mos dummy_r $nfet 1.5 1.5 {s vss g vss d vss b vss}]
     return [list devices $items]
 }
 
@@ -672,7 +672,7 @@ proc bias_rows {} {
     # supply and reference capacitors, beside the resistors
     lappend vtoi [list input_cap sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} {plus ibias minus vss}]
     lappend vtoi [list divider_cap sky130_fd_pr__cap_mim_m3_1 {w 10 l 10} {plus vmidr minus vss}]
-    lappend vtoi [list ramp_cap sky130_fd_pr__cap_mim_m3_1 {w 15 l 15} {plus vdd minus nsum}]
+    lappend vtoi [list ramp_cap sky130_fd_pr__cap_mim_m3_1 {w 22.5 l 22.5} {plus vdd minus nsum}]
 
     return [list [list devices $mirrors] [list devices $vtoi] [list devices $sinks] [dac_row]]
 }

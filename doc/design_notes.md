@@ -242,3 +242,16 @@ Fix: the start check fits a line through every rising edge after 12 ns of a 60 n
 (`phase.mean_frequency`, with known-answer tests); on the same 400 ns run the fit over 13 to 38 ns
 read -116 ppm against the true -119. `slew` at ss_1v62_m40 with the fix (`signoff sim`, extracted
 VCO): rising 0.567, falling 0.541 MUI/s, offset 0.013, slew 0.554 MUI/s, against no figure before.
+
+## Band DAC step error under mismatch
+
+The first run of the new `vco_band_dac` bench (30 mismatch samples at each of the four corners,
+clean-clone `.ci/run` at commit f62d44c, extracted VCO) put the largest step error of the band DAC's
+current at 0.501 LSB in one sample at ss_1v62_m40, against the row's 0.5 LSB; at tt_1v80_27 the worst
+of 30 was 0.376 LSB. The units were 1 by 1 µm, and a carry such as 7 to 8 sets fifteen units' draws
+against one another. Fix: every unit and dummy is 1.5 by 1.5 µm (2.25 times the area, two thirds of
+the mismatch, the same W/L), and the capacitor that lifts the DAC gates with the supply grew with
+their gate area, from 15 by 15 to 22.5 by 22.5 µm. At ss_1v62_m40 (`signoff sim`, 30 samples) the
+worst step error is now 0.282 LSB, the supply-ramp start under mismatch at most 10.7 ns, and
+`vco_tune` selects band 13 with vctrl_cal 0.778 V and vctrl_moved 0.673 V. The drawn cell grew from
+34 679 to 37 568 µm².
