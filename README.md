@@ -127,8 +127,8 @@ The plot is generated from the GDS by `make vco-plot` (`layout/plot.py`).
 
 | figure | value |
 |---|---|
-| area (`vco.area_um2`) | 34 679 µm² |
-| wiring capacitance, all nets (`vco.wiring_fF`) | 1957 fF |
+| area (`vco.area_um2`) | 37 568 µm² |
+| wiring capacitance, all nets (`vco.wiring_fF`) | 2065 fF |
 | wiring capacitance of each ring node | 22 to 28 fF |
 
 DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean in `signoff run signoff/vco.toml`.
