@@ -165,8 +165,9 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - Every unit is its own instance, in the schematic and in the drawn DAC array.
      - ``cp_match`` samples (trim DAC); vco_startup_mismatch samples (band DAC at start);
        ``vco_band_dac`` samples, the band DAC's step error against its mean step at every code
-       (project row vco_band_dnl_mismatch, at most 0.5 LSB, 30 samples at every corner). The
-       frequency step between bands under mismatch is not simulated.
+       (project row vco_band_dnl_mismatch, at most 0.5 LSB, 30 samples at every corner; 0.22 to
+       0.28 LSB with 1.5 µm units after 0.50 with 1 µm units). The frequency step between bands under
+       mismatch is not simulated.
      - runs
    * - R21
      - No single divider ratio puts the preset inside 0.77 to 0.93 V over 1.62 to 1.98 V.

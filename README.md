@@ -33,8 +33,9 @@ calibration codes (band, trim, pd_en, force_up, force_dn, int_hold, vmid_en) as 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone on this machine (`signoff run
-signoff/retimer.toml`, then `signoff run signoff/vco.toml`). The VCO is its extracted layout
+Every figure below comes from one run of `.ci/run` in a clean clone on this machine at commit 092e2a3
+(`signoff run signoff/retimer.toml`, then `signoff run signoff/vco.toml`); the commit after it changed
+only documents. The VCO is its extracted layout
 (capacitance only) in every bench that holds it, the whole-circuit `loop` and `slew` included. Every
 other block is its schematic, with junction areas and estimated wire loads. The real-number model is
 not built yet, so no figure comes from the model. The run ends in SIGNOFF OPEN for the re-timer, with
@@ -44,37 +45,36 @@ Locked rows of the specification:
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| VCO control voltage at 742.5 MHz, selected band (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.838 | 0.742 | 0.778 | 0.974 |
-| same band after the temperature moves (`vco_tune.vctrl_moved_v`) | 0.5 to 1.2 V | 0.849 (to -40 °C), 0.856 (to 85 °C) | 0.633 | 0.898 | 0.917 |
-| VCO start-up (`vco_start.start_ns`, latched state and supply ramp) | at most 100 ns | 2.2, 10.4 | 1.5, 10.7 | 2.5, 10.0 | 3.2, 10.3 |
+| VCO control voltage at 742.5 MHz, selected band (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.841 | 0.778 | 0.773 | 0.930 |
+| same band after the temperature moves (`vco_tune.vctrl_moved_v`) | 0.5 to 1.2 V | 0.849 (to -40 °C), 0.860 (to 85 °C) | 0.673 | 0.886 | 0.874 |
+| VCO start-up (`vco_start.start_ns`, latched state and supply ramp) | at most 100 ns | 2.2, 10.3 | 1.5, 10.4 | 2.5, 10.7 | 3.2, 10.3 |
 | charge-pump up/down mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.20 | 1.44 | 1.07 | 1.05 |
 | replica amplifier phase margin (`cp_amp_ac.pm_deg`) | at least 60° | 80.7 | 81.7 | 81.7 | 79.2 |
-| locked phase slew (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.526 | not measured | not measured | not measured |
+| locked phase slew (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.543 | 0.541 | 0.549 | 0.531 |
 | sampling errors (`loop.errors`) | 0 | 0 | 0 | 0 | 0 |
-| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.034 | (0.041) | (0.045) | (0.040) |
-| supply current while locked (`loop.idd_ma`) | at most 6 mA | 2.71 | (2.38) | (2.46) | (3.27) |
+| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.015 | (0.020) | (0.021) | (0.013) |
+| supply current while locked (`loop.idd_ma`) | at most 6 mA | 2.71 | (2.38) | (2.45) | (3.27) |
 | slew agreement, model against transistors | at most 15 % | not measured: the model is not built yet | | | |
 | jitter-transfer 3 dB point and step settling (model) | 1.1 to 1.8 MHz, 1.5 µs | not measured: the model is not built yet | | | |
 | calibration logic rows | | not measured: the calibration logic is not built yet | | | |
 
 Figures in parentheses are printed at corners where the specification sets no limit. The locked slew
-is met at tt_1v80_27 only. With the drawn VCO the rising ramp runs at about twice the rate of the
-falling one (0.704 against 0.348 MUI/s at tt_1v80_27), and at the other three corners the falling ramp
-does not reach 80 % of its step within the bench's 0.7 µs, so `slew` prints no figure. The cause is
-not found yet, and the row stands in `signoff/pending`. The stretch row for slew within 10 % of
-0.5 MUI/s is not measured for the same reason.
+is met at all four corners, and so is the stretch row for slew within 10 % of 0.5 MUI/s (0.531 to
+0.549). The two ramps now differ by 0.014 to 0.051 MUI/s; before the start check fitted all its
+clock edges they differed by a factor of two (see the design notes, "Locked slew with the drawn VCO").
 
 Rows of the project's own:
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| control voltage at the selected band (`vco_tune.vctrl_cal_v`), extracted VCO | 0.6 to 1.1 V | 0.838 | 0.742 | 0.778 | 0.974 |
-| the same after the temperature move (`vco_tune.vctrl_moved_v`) | 0.6 to 1.1 V | 0.849, 0.856 | 0.633 | 0.898 | 0.917 |
-| band step around the selected band (`vco_tune.band_step_pct`) | at most 6 % | 3.92 | 2.09 | 2.25 | 4.86 |
-| V-to-I gain at 0.45 and 1.25 V against the preset (`vco_vtoi.vtoi_spread_pct`) | at most 25 % | 4.2 | 11.1 | 6.5 | 8.2 |
-| VCO start-up, worst of 30 mismatch samples (`vco_start.start_ns`) | at most 100 ns | 10.6 | 11.1 | 10.9 | 10.4 |
-| pump-step slew after the temperature move (`slew_moved.slew_moved_muis`) | 0.40 to 0.62 MUI/s | 0.494, 0.485 | 0.559 | 0.456 | 0.534 |
-| integral slope at the VCO, at the corner and after the move (`slew_moved.integral_slope_hz_s`) | at most 1e11 Hz/s | 4.6e10 | 3.7e10 | 3.4e10 | 6.5e10 |
+| control voltage at the selected band (`vco_tune.vctrl_cal_v`), extracted VCO | 0.6 to 1.1 V | 0.841 | 0.778 | 0.773 | 0.930 |
+| the same after the temperature move (`vco_tune.vctrl_moved_v`) | 0.6 to 1.1 V | 0.849, 0.860 | 0.673 | 0.886 | 0.874 |
+| band step around the selected band (`vco_tune.band_step_pct`) | at most 6 % | 3.94 | 2.24 | 2.25 | 4.59 |
+| V-to-I gain at 0.45 and 1.25 V against the preset (`vco_vtoi.vtoi_spread_pct`) | at most 25 % | 7.7 | 8.7 | 4.2 | 11.8 |
+| VCO start-up, worst of 30 mismatch samples (`vco_start.start_ns`) | at most 100 ns | 10.6 | 10.7 | 10.9 | 10.4 |
+| band DAC step error against its mean step, worst of 30 mismatch samples (`vco_band_dac.dnl_max`) | at most 0.5 LSB | 0.24 | 0.28 | 0.25 | 0.22 |
+| pump-step slew after the temperature move (`slew_moved.slew_moved_muis`) | 0.40 to 0.62 MUI/s | 0.497, 0.487 | 0.545 | 0.454 | 0.513 |
+| integral slope at the VCO, at the corner and after the move (`slew_moved.integral_slope_hz_s`) | at most 1e11 Hz/s | 4.6e10 | 3.7e10 | 3.4e10 | 6.3e10 |
 | net charge error per integral event (`cp_pulse.error_pct`) | at most 5 % | 0.56 | 1.30 | 2.13 | 1.28 |
 | replica amplifier follow error at 0.5, 0.85, 1.2 V (`cp_amp_ac.follow_mv`) | at most 0.5 mV | 0.13, 0.03, 0.14 | 0.14, 0.04, 0.18 | 0.18, 0.06, 0.32 | 0.12, 0.004, 0.16 |
 | phase margin of the integral dump buffer (`cp_amp_ac.pm_dump_deg`) | at least 60° | 80.2 | 81.2 | 81.2 | 78.6 |
@@ -84,24 +84,24 @@ Rows of the project's own:
 | StrongARM kickback (`strongarm.kickback_mv`) | at most 10 mV | 6.6 | 5.5 | 5.7 | 7.5 |
 | integral enable period (`div8.int_en_cycles`) | 20.5 to 21.5 cycles | 21.0 | 21.0 | 21.0 | 21.0 |
 | divide ratio at twice the VCO rate (`div8.ratio_fast`) | 7.9 to 8.1 | 8.000 | 8.000 | 8.000 | 8.000 |
-| VCO alone, lowest band at vctrl = 0 V (`vco_ring.floor_mhz`, `vco.toml`) | at least 100 MHz | 206 | 254 | 267 | 151 |
-| VCO alone, highest band at the preset (`vco_ring.top_mhz`, `vco.toml`) | at most 1114 MHz | 944 | 766 | 798 | 987 |
+| VCO alone, lowest band at vctrl = 0 V (`vco_ring.floor_mhz`, `vco.toml`) | at least 100 MHz | 203 | 255 | 265 | 148 |
+| VCO alone, highest band at the preset (`vco_ring.top_mhz`, `vco.toml`) | at most 1114 MHz | 944 | 770 | 800 | 981 |
 
 Figures the benches print beside the rows, from the same runs:
 
 | figure | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|
 | preset vint, `vmid` (V) | 0.857 | 0.763 | 0.778 | 0.952 |
-| band, trim | 7, 11 | 14, 24 | 11, 25 | 6, 8 |
-| VCO gain at the band (%/V) | 65.9 | 44.0 | 38.8 | 81.1 |
-| VCO gain at 0.5 and 1.2 V (%/V) | 103.8, 41.9 | 61.5, 23.6 | 57.4, 23.0 | 156.9, 60.6 |
-| drift with the band and vctrl kept, 85 °C against -40 °C (%) | -0.3 | 4.6 | 5.2 | -4.9 |
-| slew predicted from the forced pump step (MUI/s) | 0.496 | 0.504 | 0.505 | 0.500 |
-| start error of the block search on the whole core (ppm) | +13345 | +769 | +5060 | +26494 |
-| vint correction by secant steps (mV) | -20.46 | -1.75 | -12.96 | -32.52 |
-| start error after the correction, `start_ppm` | -1.53 | -6.79 | -0.07 | +0.74 |
-| rising and falling ramp (MUI/s) | 0.704, 0.348 | not printed | not printed | not printed |
-| dout eye opening (UI) | 0.820 | 0.765 | 0.803 | 0.818 |
+| band, trim | 7, 11 | 13, 24 | 11, 24 | 7, 6 |
+| VCO gain at the band (%/V) | 66.1 | 43.1 | 39.7 | 85.9 |
+| VCO gain at 0.5 and 1.2 V (%/V) | 104.6, 42.2 | 63.0, 24.4 | 57.7, 23.1 | 157.2, 59.7 |
+| drift with the band and vctrl kept, 85 °C against -40 °C (%) | -0.6 | 4.3 | 4.9 | -5.2 |
+| slew predicted from the forced pump step (MUI/s) | 0.498 | 0.495 | 0.504 | 0.490 |
+| start error of the block search on the whole core (ppm) | +13298 | +614 | +4999 | +27459 |
+| vint correction by secant steps (mV) | -20.29 | -1.43 | -12.59 | -32.22 |
+| start error after the correction, `start_ppm` | -3.28 | -2.48 | +1.21 | -2.93 |
+| rising and falling ramp (MUI/s) | 0.567, 0.518 | 0.555, 0.528 | 0.569, 0.528 | 0.582, 0.480 |
+| dout eye opening (UI) | 0.841 | 0.784 | 0.825 | 0.847 |
 | replica amplifier closed-loop output resistance at 0.5 to 1.2 V (Ω) | 2635 to 2843 | 2307 to 2477 | 3060 to 3260 | 2921 to 3120 |
 
 The block search runs on the VCO and clock buffer alone, so its start error on the whole core is
@@ -186,8 +186,9 @@ each pin. Every output is loaded with 100 fF.
 
 ## CPU time
 
-Time of one run of each bench, read from the run folders of the clean-clone run above, with every
-core busy. Each run is one ngspice thread, so these are close to its CPU time; `slew` runs its two
+Time of one run of each bench, read from the run folders of a clean-clone run with every core busy:
+`loop`, `slew` and `vco_band_dac` from the run above, the others from the run at commit 9d48604 (their
+benches and cells have not changed since, except the VCO's DAC units). Each run is one ngspice thread, so these are close to its CPU time; `slew` runs its two
 ramps in two threads. The `minutes` of each bench in `signoff/retimer.toml` is set above these.
 
 | bench | time of one run |
@@ -195,6 +196,7 @@ ramps in two threads. The `minutes` of each bench in `signoff/retimer.toml` is s
 | `vco_tune` | 2.6 to 3.2 min a corner |
 | `vco_vtoi` | under 1 s |
 | `vco_start` | 47 to 51 s a corner; 23 to 32 s a sample, 30 samples a corner |
+| `vco_band_dac` | under 1 s a sample, 30 samples a corner |
 | `slew_moved` | 2.3 to 2.6 min a corner |
 | `cp_match` | 7 to 19 s a sample, 30 samples a corner |
 | `cp_amp_ac` | 4 to 5 s |
@@ -203,13 +205,15 @@ ramps in two threads. The `minutes` of each bench in `signoff/retimer.toml` is s
 | `strongarm` | 2 to 3 s; 1.4 to 2.8 s a sample |
 | `strongarm_offset` | 2.1 to 3.5 s a sample |
 | `div8` | 45 to 50 s |
-| `loop` | 31 to 36 min a corner |
-| `slew` | 36 to 38 min a corner, in two threads |
+| `loop` | 39 to 46 min a corner |
+| `slew` | 46 to 49 min a corner, in two threads |
 | `vco_ring` (`vco.toml`) | under 40 s for the four corners |
 
-One whole run of `.ci/run` (tests, the VCO drawing, then
-both configurations with their planted faults) took 51.0 min of wall time on 8 cores in a clean clone with an
-empty HOME.
+One whole run of `.ci/run` (tests, the VCO drawing, then both configurations with their planted
+faults) took 65.3 min of wall time on 8 cores in a clean clone with an empty HOME, above the aim of
+60 min. The work is CPU-bound: the four corners of `loop` and `slew` run twelve ngspice threads at
+once, and the same benches ran about a third slower in one run than in the one before it (59.2 min,
+at commit f62d44c).
 
 ## Documents
 

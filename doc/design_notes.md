@@ -242,6 +242,8 @@ Fix: the start check fits a line through every rising edge after 12 ns of a 60 n
 (`phase.mean_frequency`, with known-answer tests); on the same 400 ns run the fit over 13 to 38 ns
 read -116 ppm against the true -119. `slew` at ss_1v62_m40 with the fix (`signoff sim`, extracted
 VCO): rising 0.567, falling 0.541 MUI/s, offset 0.013, slew 0.554 MUI/s, against no figure before.
+In the clean-clone run of `.ci/run` at commit 092e2a3 the slew is 0.531 to 0.549 MUI/s at the four
+corners, with offsets of 0.014 to 0.051 MUI/s.
 
 ## Band DAC step error under mismatch
 
@@ -255,3 +257,14 @@ their gate area, from 15 by 15 to 22.5 by 22.5 µm. At ss_1v62_m40 (`signoff sim
 worst step error is now 0.282 LSB, the supply-ramp start under mismatch at most 10.7 ns, and
 `vco_tune` selects band 13 with vctrl_cal 0.778 V and vctrl_moved 0.673 V. The drawn cell grew from
 34 679 to 37 568 µm².
+In the clean-clone run at commit 092e2a3 the worst of 30 samples is 0.22 to 0.28 LSB at the four
+corners.
+
+## Whole-circuit time-outs under CI's load
+
+In CI the four corners of `loop` and `slew` run at once, twelve ngspice threads on 8 cores. In the
+clean-clone run at commit f62d44c `slew` took 41 to 44 minutes a corner against its 45-minute
+time-out. In the next run (commit ac9b978) every phase of the same benches ran about a third slower
+(three start checks took 7 minutes against 4), and the slew ramps were stopped at 0.61 of their 0.8 µs,
+so that run failed. The time-outs of `loop` and `slew` are now 90 minutes. They guard against a hung
+run; no figure depends on them.
