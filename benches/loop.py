@@ -13,7 +13,7 @@ MAX_LATENCY = 40
 
 def main():
     run = whole.Run()
-    codes = whole.start_codes(run)
+    codes, _ = whole.start_codes(run)
 
     bits = pattern.line_bits(scrambled=550, stretch=300, tail=200)
     stop = len(bits) * whole.UI
@@ -57,5 +57,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except phase.MeasureError as error:
+    except (phase.MeasureError, whole.spice.SpiceError, whole.loop_model.ModelError) as error:
         sys.exit(f"error: {error}")

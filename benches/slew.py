@@ -1,4 +1,4 @@
-"""Whole re-timer: locked phase slew from a rising and a falling 0.3 UI step of the input phase."""
+"""Whole re-timer: locked phase slew from a rising and a falling 0.3 UI step of the input phase, against the model's."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +22,7 @@ def ramp(run, codes, sign):
 
 def main():
     run = whole.Run()
-    codes = whole.start_codes(run)
+    codes, model = whole.start_codes(run, with_slew=True)
     # The two steps are independent runs of one thread each.
     with ThreadPoolExecutor(2) as pool:
         rising, falling = pool.map(lambda sign: ramp(run, codes, sign), (1, -1))
@@ -31,10 +31,12 @@ def main():
     print(f"slew_fall_muis = {falling / 1e6:.4f}")
     print(f"slew_muis = {mean / 1e6:.4f}")
     print(f"offset_muis = {offset / 1e6:.4f}")
+    print(f"model_slew_muis = {model['slew'] / 1e6:.4f}")
+    print(f"slew_error_pct = {100 * abs(mean / model['slew'] - 1):.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except phase.MeasureError as error:
+    except (phase.MeasureError, whole.spice.SpiceError, whole.loop_model.ModelError) as error:
         sys.exit(f"error: {error}")

@@ -8,8 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import pattern, phase, spice, vco_search  # noqa: E402
-import vco_tune  # noqa: E402
+from scripts import loop_model, params, pattern, phase, spice  # noqa: E402
 
 F_VCO = 742.5e6
 PERIOD = 1 / F_VCO
@@ -288,20 +287,17 @@ def locked_run(run, name, codes, bits, stop, step=None):
     return read_table(run.folder / table, ["clk_out", "dout", "vint", "vctrl", "isupply", *DECISIONS])
 
 
-def start_codes(run):
-    """Band, trim and vint as calibration would leave them, from block searches at this corner,
-    then checked on the whole netlist with the detector off and corrected by secant steps."""
-    template = vco_tune.make_template(run.header, run.netlist, run.vdd)
-    vmid = vco_tune.preset_voltage(run.header, run.netlist, run.folder)
-    measure = vco_search.DeckMeasure(template, run.folder, tag="start")
-    band = vco_search.band_search(measure, vmid)
-    vint, gain = vco_search.vctrl_search(measure, band, vmid)
-    trim, slew = nearest_trim(pump_step(run, vint), gain * F_VCO)
+def start_codes(run, with_slew=False):
+    """Band, trim and vint from the model's calibration at this corner, then checked on the whole
+    netlist with the detector off and corrected by secant steps; the model's slew too when asked."""
+    measured = params.measure(run.header, run.netlist, run.folder / "params", run.vdd, tag="p")
+    model = loop_model.calibrate(run.folder / "model", measured, with_slew=with_slew)
+    band, trim, vint = model["band"], model["trim"], model["vint"]
 
-    # Secant steps on the whole netlist, the first from the block's gain.
+    # Secant steps on the whole netlist, the first from the model's own slope.
     first, run_at_zero = start_check(run, band, trim, vint, "start_check")
     points = [(vint, first, run_at_zero)]
-    slope = gain * 1e6
+    slope = model["ppm_per_volt"]
     while abs(points[-1][1]) > START_PPM and len(points) <= SECANT_STEPS:
         if len(points) > 1:
             (v0, p0, _), (v1, p1, _) = points[-2:]
@@ -311,16 +307,14 @@ def start_codes(run):
         points.append((v, *start_check(run, band, trim, v, f"start_check{len(points)}")))
     start, final, run_at_zero = points[-1]
     lock = lock_phase(run, band, trim, start, run_at_zero)
-    step = start - vint
-    print(f"vmid = {vmid:.4f}")
+    print(f"vmid = {measured['vmid_v']:.4f}")
     print(f"band = {band}")
     print(f"trim = {trim}")
-    print(f"kvco_pct = {100 * gain:.2f}")
-    print(f"block_slew_muis = {slew / 1e6:.4f}")
-    print(f"vint_search_v = {vint:.5f}")
-    print(f"start_ppm_search = {first:.2f}")
-    print(f"vint_step_mv = {step * 1e3:.3f}")
+    print(f"model_vint_v = {vint:.5f}")
+    print(f"model_ppm = {model['ppm']:.2f}")
+    print(f"start_ppm_model = {first:.2f}")
+    print(f"vint_step_mv = {(start - vint) * 1e3:.3f}")
     print(f"secant_steps = {len(points) - 1}")
     print(f"start_ppm = {final:.2f}")
     print(f"lock_phase_ui = {lock:.3f}")
-    return band, trim, start, lock
+    return (band, trim, start, lock), model
