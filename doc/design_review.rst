@@ -57,13 +57,13 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - serious
      - Preset is the FSM's reset state; the ring runs on every band at vctrl = 0 V.
      - ``vco_start.start_ns`` from a supply ramp with vint at 0 V; ``cal_reset``
-     - partly open (FSM)
+     - runs
    * - R7
      - vint leakage during the 16 ms slew trim skews the trim and the handover.
      - serious
      - Up, down, down, up windows; re-pull after the trim; leakage measured and fed to the model.
      - ``lf_hold.leak_pa`` (project row lf_leakage); ``cal_bench``
-     - partly open (FSM, model)
+     - partly open (model)
    * - R8
      - The whole-circuit transient may not fit CI.
      - serious
@@ -106,8 +106,8 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - serious
      - The FSM stays clocked in track, compares VCO/8 with the reference, and beyond 500 ppm drops
        cal_done and repeats the frequency pull.
-     - A model run with data that arrives late
-     - open (FSM, model)
+     - ``cal_bench`` (a frequency jump in track); a model run with data that arrives late
+     - partly open (model)
    * - R14
      - Slow corner, 1.62 V, calibrated at 85 °C: after a move to -40 °C with the band kept, no control
        voltage reaches 742.5 MHz. The ring drifted about 13 % between the two temperatures, and the

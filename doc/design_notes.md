@@ -268,3 +268,12 @@ time-out. In the next run (commit ac9b978) every phase of the same benches ran a
 (three start checks took 7 minutes against 4), and the slew ramps were stopped at 0.61 of their 0.8 µs,
 so that run failed. The time-outs of `loop` and `slew` are now 90 minutes. They guard against a hung
 run; no figure depends on them.
+
+## Calibration bench sampled the state before its monitor
+
+The first run of `cal_bench` reported seven failures, at least one in every case. Each state sequence
+ended before TRACK, and the summary put cal_done before the release of reset. The FSM was right. The
+cases waited for cal_done on the falling clk edge, the edge on which the monitor records the state, and
+Verilator ran the waiting task first, so a case checked its sequence before the monitor had seen TRACK.
+The waits now sample on the rising edge, half a cycle after the monitor, and the run reports no
+failures.
