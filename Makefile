@@ -5,6 +5,10 @@ CONFIG := signoff/retimer.toml
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+AMP ?= 0.2UI
+STEP ?= 0.5UI
+MODEL_DIR = build/model/$(CORNER)
+MODEL_RUN = $(MODEL_DIR)/spec/model/$(CORNER)
 
 .PHONY: tran corners slew test signoff cal vco-layout vco-lvs vco-pex vco-plot jtf step datasheet
 
@@ -22,9 +26,19 @@ signoff: corners
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Not built yet: each stops with the reason.
-cal jtf step:
-	@echo "make $@: the real-number model and the calibration logic are not built yet" >&2; exit 2
+# The model bench measures its parameters at the corner and calibrates; jtf and step rerun its model.
+cal: vco-layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_DIR)
+	$(PYTHON) scripts/sweep.py cal $(MODEL_RUN)
+
+$(MODEL_RUN)/params.txt:
+	$(MAKE) cal CORNER=$(CORNER)
+
+jtf: $(MODEL_RUN)/params.txt
+	$(PYTHON) scripts/sweep.py jtf $(MODEL_RUN) --amp $(subst UI,,$(AMP)) --csv $(MODEL_DIR)/jtf.csv --png $(MODEL_DIR)/jtf.png
+
+step: $(MODEL_RUN)/params.txt
+	$(PYTHON) scripts/sweep.py step $(MODEL_RUN) --step $(subst UI,,$(STEP)) --csv $(MODEL_DIR)/step.csv --png $(MODEL_DIR)/step.png
 
 vco-layout: build/layout/vco.gds
 
@@ -45,5 +59,6 @@ vco-lvs: vco-layout
 vco-pex: vco-layout
 	signoff extract signoff/vco.toml vco
 
-datasheet:
-	@echo "make datasheet: the datasheet's curves come with the model and the drawn VCO, not built yet" >&2; exit 2
+# From the last `make corners` (or CI) run in build/signoff/retimer
+datasheet: doc/vco_layout.png
+	$(PYTHON) scripts/datasheet.py

@@ -60,7 +60,7 @@ def main():
     for n, (shift, ppm) in enumerate([(0, PATH_START_PPM), (10, PATH_START_PPM),
                                       (0, -PATH_START_PPM), (10, -PATH_START_PPM)]):
         path += [Segment(60 + 2 * n, loop_model.TRACK_S),
-                 Segment(61 + 2 * n, LINE_BITS * loop_model.pattern.UI, data=PATHOLOGICAL, kick_ppm=ppm,
+                 Segment(61 + 2 * n, LINE_BITS * loop_model.pattern.UI, data=PATHOLOGICAL, offset_ppm=ppm,
                          enable_shift=shift)]
     schedule += path
     schedule += [Segment(70, 10e-6, data=NONE), Segment(71, 6e-3, data=NONE, leak_seconds=LATE_HOLD_S),

@@ -175,7 +175,7 @@ module loop_model;
     real amplitude;     // UI
     real modulation_hz;
     real alpha_end;     // blend reached at the end, or negative to keep it
-    real kick_ppm;      // vint moved at the start by this frequency offset
+    real offset_ppm;    // vint set at the start for this free-running frequency error
     real leak_seconds;  // vint moved at the start by this long a hold's leakage
     int trace;          // write every Nth cycle, 0 for none
     int enable_shift;
@@ -341,7 +341,8 @@ module loop_model;
     end
     enable_phase += s.enable_shift;
     vint_before = vint;
-    if (s.kick_ppm != 0.0) vint += s.kick_ppm * 1e-6 / gain_per_volt(vint);
+    if (s.offset_ppm != 0.0)
+      repeat (3) vint += (s.offset_ppm - free_ppm(vint)) * 1e-6 / gain_per_volt(vint);
     if (s.leak_seconds != 0.0) vint += leakage(vint) * s.leak_seconds / blend(cint[0], cint[1]);
     if (vint != vint_before)
       $display("kick %0d vint %.5f to %.5f ppm %.1f", s.id, vint_before, vint, free_ppm(vint));
@@ -409,7 +410,7 @@ module loop_model;
     if (fd == 0) $fatal(1, "cannot open %s", schedule_path);
     while (!$feof(fd)) begin
       code = $fscanf(fd, "%d %f %d %d %f %f %f %f %f %d %d %d\n", s.id, s.duration, s.data, s.modulation,
-                     s.amplitude, s.modulation_hz, s.alpha_end, s.kick_ppm, s.leak_seconds, s.trace,
+                     s.amplitude, s.modulation_hz, s.alpha_end, s.offset_ppm, s.leak_seconds, s.trace,
                      s.enable_shift, s.stop_on_done);
       if (code <= 0 && $feof(fd)) break;
       if (code != 12) $fatal(1, "%s: unreadable segment", schedule_path);

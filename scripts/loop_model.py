@@ -148,7 +148,7 @@ class Segment:
     amplitude: float = 0.0
     modulation_hz: float = 0.0
     alpha_end: float = -1.0
-    kick_ppm: float = 0.0
+    offset_ppm: float = 0.0
     leak_seconds: float = 0.0
     trace: int = 0
     enable_shift: int = 0

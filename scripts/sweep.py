@@ -1,5 +1,7 @@
-"""Jitter-transfer sweep or phase-step recovery of the loop model, from a model bench's run folder.
+"""Calibration steps, jitter-transfer sweep or phase-step recovery of the loop model, from a model
+bench's run folder.
 
+python3 scripts/sweep.py cal FOLDER
 python3 scripts/sweep.py jtf FOLDER --amp 0.2 [--csv F] [--png F]
 python3 scripts/sweep.py step FOLDER --step 0.5 [--csv F] [--png F]
 """
@@ -55,6 +57,23 @@ def step_recovery(folder, step_ui):
     return settle, direction, rows[:, 0] - rows[0, 0], error
 
 
+def calibration_steps(folder):
+    """The FSM's states from reset to the first track, as the model bench's run logged them."""
+    log = Path(folder) / "model.log"
+    if not log.exists():
+        raise MeasureError(f"{log} is missing: run the model bench first")
+    steps = []
+    for line in log.read_text().splitlines():
+        match = loop_model.STATE_LINE.match(line)
+        if match:
+            steps.append(match.groups())
+            if match.group(2) == "TRACK":
+                break
+    if not steps or steps[-1][1] != "TRACK":
+        raise MeasureError(f"{log} holds no finished calibration")
+    return steps
+
+
 def plot(png, draw):
     import matplotlib
     matplotlib.use("Agg")
@@ -69,7 +88,7 @@ def plot(png, draw):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("what", choices=["jtf", "step"])
+    parser.add_argument("what", choices=["cal", "jtf", "step"])
     parser.add_argument("folder")
     parser.add_argument("--amp", type=float, default=0.2, help="input jitter, UI peak-to-peak")
     parser.add_argument("--step", type=float, default=0.5, help="input phase step, UI")
@@ -77,7 +96,17 @@ def main(argv=None):
     parser.add_argument("--png")
     args = parser.parse_args(argv)
 
-    if args.what == "jtf":
+    if args.what == "cal":
+        steps = calibration_steps(args.folder)
+        print(f"{'time (us)':>10}  {'step':<12} band  trim  vint (V)  free-running error (ppm)")
+        for time_us, state, band, trim, vint, ppm in steps:
+            print(f"{float(time_us):10.1f}  {state:<12} {band:>4}  {trim:>4}  {float(vint):8.4f}  {float(ppm):10.1f}")
+        time_us, _, band, trim, vint, ppm = steps[-1]
+        print(f"cal_us = {float(time_us):.1f}")
+        print(f"band = {band}")
+        print(f"trim = {trim}")
+        print(f"vint = {float(vint):.5f}")
+    elif args.what == "jtf":
         gains, gains_pp = jitter_transfer(args.folder, args.amp)
         print(f"amplitude_ui_pp = {args.amp:g}")
         print(f"f3db_mhz = {transfer.corner(SWEEP_HZ, gains) / 1e6:.4f}")
