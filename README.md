@@ -208,6 +208,7 @@ ramps in two threads. The `minutes` of each bench in `signoff/retimer.toml` is s
 | `loop` | 39 to 46 min a corner |
 | `slew` | 46 to 49 min a corner, in two threads |
 | `vco_ring` (`vco.toml`) | under 40 s for the four corners |
+| `cal_flow` | 6.8 to 7.1 min of wall time and 12.1 to 12.5 min of CPU time in two threads, once (`signoff sim`, outside the clean-clone run) |
 
 One whole run of `.ci/run` (tests, the VCO drawing, then both configurations with their planted
 faults) took 65.3 min of wall time on 8 cores in a clean clone with an empty HOME, above the aim of

@@ -268,3 +268,25 @@ time-out. In the next run (commit ac9b978) every phase of the same benches ran a
 (three start checks took 7 minutes against 4), and the slew ramps were stopped at 0.61 of their 0.8 µs,
 so that run failed. The time-outs of `loop` and `slew` are now 90 minutes. They guard against a hung
 run; no figure depends on them.
+
+## Counters mapped as ripple chains
+
+The sky130hd platform of the stock flow maps every adder onto the library's half and full adder
+cells, so a 21-bit counter in a trial netlist became a chain of ha_4 cells at about 0.29 ns a bit
+at ss_100C_1v60. That netlist missed 6.5 ns by 0.42 ns after routing. The calibration flow now leaves
+the adders to ABC (`ADDER_MAP_FILE` empty in `flow/cal_fsm/config.mk`), which builds the carry from
+gates, and the trial netlist then closed with 1.68 ns of slack.
+
+## Calibration FSM misses 6.5 ns at the slow corner
+
+The FSM closes at the fast corner with 3.77 ns of setup slack, but at ss_100C_1v60 the routed block
+misses 6.5 ns by 1.44 ns, with 98 failing endpoints and a total of -115 ns (run `cal_flow`, 3079
+cells). Nearly every failing endpoint is a next-state register of the evaluation step (`above`,
+`below`, `step`, `code`, `band`, `trim`, `timer`, `slot`, `phase`) or an output flop decoded from
+the next state (`force_up`, `force_dn`). The worst path starts at `deviation`, adds it to `step`,
+takes the sign, and from it updates the successive-approximation code and the next trial's band or
+trim within one cycle, about 20 cells deep. The flow cannot recover that. Its setup repair left
+-1.21 ns after the clock tree, and a core utilisation of 50 % instead of 35 % only moved the slack
+to -1.26 ns at 27 % more CPU time. The step needs a register in the middle, for example `result`
+and `keep` registered in a phase of their own before the code update. Because the evaluation runs
+once a window, one more cycle costs nothing. The row stays pending until the RTL has it.
