@@ -1,5 +1,6 @@
 """Real-number model at one corner: parameters from block benches, calibration by the FSM's RTL,
-then jitter transfer, step recovery, slew, a pathological line, late data and the temperature move."""
+then jitter transfer, step recovery, slew, a pathological line and late data; with the argument
+`moved`, the jitter transfer after the temperature moves with band and trim kept."""
 
 import json
 import os
@@ -42,13 +43,17 @@ def moved_temperatures(temp):
     return [-40.0, 85.0]
 
 
+def corner_parameters(corner):
+    measured = params.measure(corner.header, corner.netlist, corner.folder, corner.vdd, tag="p")
+    (corner.folder / "params.json").write_text(json.dumps(measured, indent=1))
+    loop_model.write_parameters(measured, corner.folder / "params.txt")
+    return measured, loop_model.build(corner.folder)
+
+
 def main():
     corner = Corner()
     folder = corner.folder
-    measured = params.measure(corner.header, corner.netlist, folder, corner.vdd, tag="p")
-    (folder / "params.json").write_text(json.dumps(measured, indent=1))
-    loop_model.write_parameters(measured, folder / "params.txt")
-    binary = loop_model.build(folder)
+    measured, binary = corner_parameters(corner)
 
     # calibration from reset, tracking, then the figures' segments in one run
     schedule = loop_model.calibration_schedule()
@@ -110,8 +115,16 @@ def main():
     print(f"late_slips = {result.segments[73]['slips']}")
     print(f"late_locked = {int(result.segments[73]['cal_done'] == 1 and result.segments[73]['slips'] == 0)}")
 
+
+def main_moved():
+    """The corner's calibration, then each move to the opposite temperature extreme."""
+    corner = Corner()
+    measured, binary = corner_parameters(corner)
+    calibrated = loop_model.calibrate(corner.folder / "calibration", measured, binary=binary)
+    print(f"band = {calibrated['band']}")
+    print(f"trim = {calibrated['trim']}")
     for new_temp in moved_temperatures(corner.temp):
-        moved(corner, binary, measured, locked["band"], new_temp)
+        moved(corner, binary, measured, calibrated["band"], new_temp)
 
 
 def moved(corner, binary, measured, band, new_temp):
@@ -141,6 +154,6 @@ def moved(corner, binary, measured, band, new_temp):
 
 if __name__ == "__main__":
     try:
-        main()
+        main_moved() if sys.argv[1:] == ["moved"] else main()
     except (MeasureError, SpiceError, loop_model.ModelError) as error:
         sys.exit(f"error: {error}")

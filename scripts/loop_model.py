@@ -313,12 +313,13 @@ def ramp(trace, segment_id, step_ui):
     return slew.ramp_slope(time, phase, rows[0, 0], rows[-1, 0], step=step_ui)
 
 
-def calibrate(folder, parameters, with_slew=False):
+def calibrate(folder, parameters, with_slew=False, binary=None):
     """Band, trim and vint after the model's calibration and tracking; with the slew of a rising and
     a falling 0.3 UI step when asked."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     write_parameters(parameters, folder / "params.txt")
-    binary = build(folder)
+    binary = binary or build(folder)
     schedule = calibration_schedule() + (slew_schedule(10) if with_slew else [])
     result = run(binary, folder, "calibration", schedule, folder / "params.txt", trace=with_slew)
     if not result.segments[0]["cal_done"]:
