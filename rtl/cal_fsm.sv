@@ -28,18 +28,18 @@ module cal_fsm #(
 );
 
   typedef enum logic [2:0] {PRESET, BAND_SEARCH, PULL, TRIM, REPULL, TRACK, REF_LOST} state_t;
-  typedef enum logic [2:0] {SETTLE, MEASURE, EVALUATE, DECIDE, BURST, PICK} phase_t;
+  typedef enum logic [2:0] {SETTLE, MEASURE, EVALUATE, APPROXIMATE, PICK, DECIDE, BURST} phase_t;
 
-  localparam int BAND_COUNT = BAND_PERIODS * CYCLES_PER_PERIOD;
-  localparam int PULL_COUNT = PULL_PERIODS * CYCLES_PER_PERIOD;
-  localparam int TRIM_COUNT = TRIM_PERIODS * CYCLES_PER_PERIOD;
-  localparam int COUNT_W    = $clog2(2 * TRIM_COUNT + 1);
-  localparam int PERIOD_W   = $clog2(TRIM_PERIODS);
-  localparam int STEP_W     = COUNT_W + 3;
-  localparam int TIMER_MAX  = PRESET_CYCLES > PULL_ERROR_MAX + 1 ? PRESET_CYCLES : PULL_ERROR_MAX + 1;
-  localparam int TIMER_W    = $clog2(TIMER_MAX);
-  localparam int GAIN_MAX   = 4 * PULL_GAIN;
-  localparam int GAIN_W     = $clog2(GAIN_MAX + 1);
+  localparam int BAND_COUNT  = BAND_PERIODS * CYCLES_PER_PERIOD;
+  localparam int PULL_COUNT  = PULL_PERIODS * CYCLES_PER_PERIOD;
+  localparam int TRIM_COUNT  = TRIM_PERIODS * CYCLES_PER_PERIOD;
+  localparam int COUNT_W     = $clog2(2 * TRIM_COUNT + 1);
+  localparam int PERIOD_W    = $clog2(TRIM_PERIODS);
+  localparam int DEVIATION_W = COUNT_W + 2;
+  localparam int TIMER_MAX   = PRESET_CYCLES > PULL_ERROR_MAX + 1 ? PRESET_CYCLES : PULL_ERROR_MAX + 1;
+  localparam int TIMER_W     = $clog2(TIMER_MAX);
+  localparam int GAIN_MAX    = 4 * PULL_GAIN;
+  localparam int GAIN_W      = $clog2(GAIN_MAX + 1);
 
   // reset release synchronised to clk
   logic [1:0] reset_sync;
@@ -73,8 +73,8 @@ module cal_fsm #(
   logic [TIMER_W-1:0]         timer, timer_n;
   logic [GAIN_W-1:0]          repeat_count, repeat_count_n;
   logic [4:0]                 code, code_n, probe, probe_n;
-  logic                       kept, kept_n;
-  logic signed [STEP_W-1:0]   below, below_n, above, above_n, step, step_n;
+  logic                       kept, kept_n, keep, keep_n;
+  logic [DEVIATION_W-1:0]     below, below_n, above, above_n;
   logic [1:0]                 slot, slot_n;
   logic [COUNT_W-1:0]         error, error_n, last_error, last_error_n;
   logic                       low, low_n, last_low, last_low_n, first, first_n;
@@ -84,54 +84,72 @@ module cal_fsm #(
   logic [4:0]                 trim_n;
 
   // measurement window
-  logic [COUNT_W-1:0]         count, window_expected;
+  logic [COUNT_W-1:0]         count, window_limit;
   logic [PERIOD_W-1:0]        periods, window_last;
   logic                       aligned, window_start, window_end, window_lost;
-  logic signed [COUNT_W:0]    deviation;
+  logic                       count_down, toward_zero, negative;
+  logic [DEVIATION_W-1:0]     deviation_start, deviation;
 
   always_comb
     case (state)
       TRIM: begin
         window_last     = PERIOD_W'(TRIM_PERIODS - 1);
-        window_expected = COUNT_W'(TRIM_COUNT);
+        window_limit    = COUNT_W'(2 * TRIM_COUNT);
+        deviation_start = DEVIATION_W'(TRIM_TARGET);
       end
       PULL, REPULL, TRACK: begin
         window_last     = PERIOD_W'(PULL_PERIODS - 1);
-        window_expected = COUNT_W'(PULL_COUNT);
+        window_limit    = COUNT_W'(2 * PULL_COUNT);
+        deviation_start = DEVIATION_W'(PULL_COUNT);
       end
       default: begin
         window_last     = PERIOD_W'(BAND_PERIODS - 1);
-        window_expected = COUNT_W'(BAND_COUNT);
+        window_limit    = COUNT_W'(2 * BAND_COUNT);
+        deviation_start = DEVIATION_W'(BAND_COUNT);
       end
     endcase
 
   assign window_end  = aligned && ref_edge && periods == window_last;
-  assign window_lost = count == {window_expected[COUNT_W-2:0], 1'b0};
+  assign window_lost = count == window_limit;
+  assign count_down  = state == TRIM && (slot == 2'd1 || slot == 2'd2);
+  assign toward_zero = count_down ? !negative && deviation != 0 : negative;
 
-  // The count restarts on the first ref/4 edge, so count + 1 on the last edge is the number of
-  // clk cycles between the two.
+  // The count restarts on the first ref/4 edge. The deviation is loaded there with minus the expected
+  // count and counts the clk cycles up to the last edge, so it ends as the measured count less the
+  // expected one. In the trim only the first window loads it, with -TRIM_TARGET, and the four windows
+  // count up, down, down and up, so their counts add up in it. We hold it as sign and magnitude,
+  // because an adder or a negation of this width in the evaluation misses 6.5 ns at the slow corner.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       count     <= '0;
       periods   <= '0;
       aligned   <= 1'b0;
       deviation <= '0;
+      negative  <= 1'b0;
     end else if (window_start) begin
       count     <= '0;
       periods   <= '0;
       aligned   <= 1'b0;
     end else begin
-      if (ref_edge && !aligned) count <= '0;
-      else if (!window_lost)    count <= count + 1'b1;
-      if (ref_edge && aligned)  periods <= periods + 1'b1;
-      if (ref_edge)             aligned <= 1'b1;
-      if (window_end)
-        deviation <= $signed({1'b0, count + 1'b1}) - $signed({1'b0, window_expected});
+      if (ref_edge && !aligned) begin
+        count <= '0;
+        if (state != TRIM || slot == 2'd0) begin
+          deviation <= deviation_start;
+          negative  <= deviation_start != 0;
+        end
+      end else if (!window_lost) begin
+        count <= count + 1'b1;
+        if (aligned && phase == MEASURE) begin
+          deviation <= toward_zero ? deviation - 1'b1 : deviation + 1'b1;
+          negative  <= count_down ? negative || deviation == 0 : negative && deviation != 1;
+        end
+      end
+      if (ref_edge && aligned) periods <= periods + 1'b1;
+      if (ref_edge)            aligned <= 1'b1;
     end
 
   // next state
-  logic signed [STEP_W-1:0] result;
-  logic                     keep, top;
+  logic top;
 
   always_comb begin
     state_n        = state;
@@ -141,9 +159,9 @@ module cal_fsm #(
     code_n         = code;
     probe_n        = probe;
     kept_n         = kept;
+    keep_n         = keep;
     below_n        = below;
     above_n        = above;
-    step_n         = step;
     slot_n         = slot;
     error_n        = error;
     last_error_n   = last_error;
@@ -155,8 +173,6 @@ module cal_fsm #(
     band_n         = band;
     trim_n         = trim;
     window_start   = 1'b0;
-    result         = '0;
-    keep           = 1'b0;
     top            = 1'b0;
 
     case (phase)
@@ -194,51 +210,23 @@ module cal_fsm #(
 
       EVALUATE:
         case (state)
+          // The decision is registered and the code follows in the next phase, so the zero test and
+          // the code update do not share a cycle.
           BAND_SEARCH, TRIM: begin
-            if (state == BAND_SEARCH) begin
-              result = STEP_W'(deviation);
-              keep   = result <= 0;
-            end else begin
-              result = slot == 2'd0 || slot == 2'd3 ? step + STEP_W'(deviation) : step - STEP_W'(deviation);
-              keep   = result < 0;
-            end
-
-            // successive approximation, then one extra trial at code 0 if no bit was kept
+            if (state == BAND_SEARCH) keep_n = negative || deviation == 0;
+            else                      keep_n = negative;
             if (state == TRIM && slot != 2'd3) begin
-              step_n  = result;
               slot_n  = slot + 2'd1;
               phase_n = SETTLE;
               timer_n = TIMER_W'(SETTLE_CYCLES - 1);
             end else begin
-              if (probe == 0) begin
-                below_n = result;
-                kept_n  = 1'b1;
-              end else begin
-                if (keep) begin
-                  code_n  = code | probe;
-                  below_n = result;
-                  kept_n  = 1'b1;
-                end else begin
-                  above_n = result;
-                end
-                probe_n = probe >> 1;
-              end
-              if (probe_n != 0 || !kept_n) begin
-                band_n  = state == BAND_SEARCH ? 4'(code_n | probe_n) : band;
-                trim_n  = state == TRIM ? code_n | probe_n : trim;
-                step_n  = -STEP_W'(TRIM_TARGET);
-                slot_n  = 2'd0;
-                phase_n = SETTLE;
-                timer_n = TIMER_W'(SETTLE_CYCLES - 1);
-              end else begin
-                phase_n = PICK;
-              end
+              phase_n = APPROXIMATE;
             end
           end
 
           PULL, REPULL, TRACK: begin
-            error_n = deviation < 0 ? COUNT_W'(-deviation) : COUNT_W'(deviation);
-            low_n   = deviation < 0;
+            error_n = COUNT_W'(deviation);
+            low_n   = negative;
             phase_n = DECIDE;
           end
 
@@ -252,11 +240,37 @@ module cal_fsm #(
           end
         endcase
 
+      // successive approximation, then one extra trial at code 0 if no bit was kept
+      APPROXIMATE: begin
+        if (probe == 0) begin
+          below_n = deviation;
+          kept_n  = 1'b1;
+        end else begin
+          if (keep) begin
+            code_n  = code | probe;
+            below_n = deviation;
+            kept_n  = 1'b1;
+          end else begin
+            above_n = deviation;
+          end
+          probe_n = probe >> 1;
+        end
+        if (probe_n != 0 || !kept_n) begin
+          band_n  = state == BAND_SEARCH ? 4'(code_n | probe_n) : band;
+          trim_n  = state == TRIM ? code_n | probe_n : trim;
+          slot_n  = 2'd0;
+          phase_n = SETTLE;
+          timer_n = TIMER_W'(SETTLE_CYCLES - 1);
+        end else begin
+          phase_n = PICK;
+        end
+      end
+
       // The last kept trial is the final code and the last rejected one is the code above it, so
       // both distances are known here.
       PICK: begin
         top    = state == BAND_SEARCH ? code == 5'd15 : code == 5'd31;
-        code_n = !top && (above < 0 ? -above : above) < (below < 0 ? -below : below) ? code + 5'd1 : code;
+        code_n = !top && above < below ? code + 5'd1 : code;
         if (state == BAND_SEARCH) begin
           band_n  = 4'(code_n);
           state_n = PULL;
@@ -292,7 +306,6 @@ module cal_fsm #(
             probe_n = 5'b10000;
             kept_n  = 1'b0;
             trim_n  = 5'b10000;
-            step_n  = -STEP_W'(TRIM_TARGET);
             slot_n  = 2'd0;
             phase_n = SETTLE;
             timer_n = TIMER_W'(SETTLE_CYCLES - 1);
@@ -339,9 +352,9 @@ module cal_fsm #(
       code         <= '0;
       probe        <= '0;
       kept         <= 1'b0;
+      keep         <= 1'b0;
       below        <= '0;
       above        <= '0;
-      step         <= '0;
       slot         <= '0;
       error        <= '0;
       last_error   <= '0;
@@ -358,9 +371,9 @@ module cal_fsm #(
       code         <= code_n;
       probe        <= probe_n;
       kept         <= kept_n;
+      keep         <= keep_n;
       below        <= below_n;
       above        <= above_n;
-      step         <= step_n;
       slot         <= slot_n;
       error        <= error_n;
       last_error   <= last_error_n;

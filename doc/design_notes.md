@@ -298,4 +298,27 @@ trim within one cycle, about 20 cells deep. The flow cannot recover that. Its se
 -1.21 ns after the clock tree, and a core utilisation of 50 % instead of 35 % only moved the slack
 to -1.26 ns at 27 % more CPU time. The step needs a register in the middle, for example `result`
 and `keep` registered in a phase of their own before the code update. Because the evaluation runs
-once a window, one more cycle costs nothing. The row stays pending until the RTL has it.
+once a window, one more cycle costs nothing.
+
+A register for `result` and `keep` alone was not enough, and the block still missed by 1.30 ns.
+At this corner ABC builds a 21-bit addition, and even the negation that takes a magnitude, as a
+chain of or3 and or4 cells of about 0.8 ns each. So we moved the arithmetic into the deviation
+counter. It is loaded on the window's first ref/4 edge with minus the expected count and counts
+every clk cycle up to the last edge. In the trim only the first window loads it, with -200, and the
+four windows count up, down, down and up, so their counts add up in it and the expected counts
+cancel. The counter is held as sign and magnitude, so `error`, `above` and `below` are plain copies
+and the pick compares two magnitudes. The evaluation registers `keep` and updates the code in a
+phase of its own (APPROXIMATE), one cycle later. The outputs are still registered from the next
+state, which is now shallow, so the force and hold lines into the loop stay free of glitches.
+`cal_bench` reports the same codes, trials, pulls and bursts as before, and `cal_reset` finds no
+unknown output.
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| ss_100C_1v60 | 0.125 ns | 0.454 ns |
+| ff_n40C_1v95 | 4.023 ns | 0.094 ns |
+
+The routed block has 1872 cells in 13,837 µm² and no routing violations, against 3079 cells before.
+The flow now takes 5.7 min of CPU time (3.8 min on two threads) instead of 12, with the same
+settings. Most of what is left is routing. Pin access runs once in global and once in detailed
+routing, about 2 min together, and the detailed router takes about 2.4 min.
