@@ -27,7 +27,7 @@ BANDS = 16
 MODES = ("idle", "up", "down")
 AMP_TRIM = 16
 
-PROBE_AMPS = 0.35e-6
+PROBE_AMPS = 2e-6
 AC_HZ = 1e6
 CINT_NOMINAL = 4 * 50e-12
 CINT_TOLERANCE = 0.2
@@ -43,6 +43,10 @@ PROBE_STOP = 6e-9
 RETRY_STOP = 40e-9
 CHAIN_MARGIN = 1.04
 CLOCK_LOADS = {"ck0": "55f", "ck90": "25f", "ck180": "35f", "ck270": "25f"}
+# 7 ps steps read the ring 0 to 130 ppm slower than vco_tune's 5 ps and cost a fifth less.
+VCO_STEP = "7p"
+CHECK_STOP = 40e-9
+CHECK_FROM = 20e-9
 
 # detector run: data as the whole-circuit benches drive it
 RIN = 100.0
@@ -51,8 +55,10 @@ DIN_CM = 1.1
 DIN_AMPLITUDE = 0.2
 DIN_EDGE = 100e-12
 TRANSITIONS = 8
-LATENCY_START = 5e-9
-LATENCY_SPACING = 2.5 + 1 / 8
+CLOCK_RUN = 8e-9
+CLOCK_FIT_FROM = 4e-9
+TRANSITION_SPACING = 2
+TRANSITION_OFFSET = 1 / 8
 LATENCY_CLEARANCE = 60e-12
 # clk_buf's loads less the latches, which the detector now brings itself
 DETECTOR_CLOCK_LOADS = {"ck0": "30f", "ck90": "10f", "ck180": "20f", "ck270": "10f"}
@@ -200,7 +206,7 @@ class Runner:
 
 # charge pump and loop filter
 
-def pump_circuit(vdd, code, vint=None, int_en=0, int_hold=1, vmid_en=0):
+def pump_circuit(vdd, code, vint=None, int_en=0, int_hold=1, vmid_en=0, klu=True):
     """cp and loop_filter as in the core, static inputs from sources, trim and force from v(code)."""
     hold = f"vhold vint 0 dc {vint:.6f} ac 0" if vint is not None else "iprobe 0 vint dc 0"
     return [
@@ -219,7 +225,7 @@ def pump_circuit(vdd, code, vint=None, int_en=0, int_hold=1, vmid_en=0):
         "xcp vdd 0 ibias ibias_vco up_a dn_a up_b dn_b int_en pd_en force_up force_dn int_hold",
         "+ trim0 trim1 trim2 trim3 trim4 vctrl vint vref cp",
         "xlf vdd 0 vctrl vref vint vmid_en loop_filter",
-        ".options klu",
+        ".options klu" if klu else "",
     ]
 
 
@@ -341,7 +347,8 @@ def integral_deck(runner, header, netlist, vdd, vmid, start):
 def leak_deck(runner, header, netlist, vdd):
     """Current into vint with every path off and the integral hold on."""
     lines = runner.header("leakage into vint with every path off", header, netlist)
-    lines += pump_circuit(vdd, sweep_code(AMP_TRIM, "idle"), vint=LEAK_VINT[0])
+    # KLU loses the operating point at this gmin at ss_1v62_m40, so the default solver is used.
+    lines += pump_circuit(vdd, sweep_code(AMP_TRIM, "idle"), vint=LEAK_VINT[0], klu=False)
     # The default gmin of 1 pS across every junction would add about 1 pA a device.
     lines += [f".option gmin={LEAK_GMIN:g}", ".control", "set wr_singlescale",
               f"dc vhold {LEAK_VINT[0]} {LEAK_VINT[-1]} {LEAK_VINT[1] - LEAK_VINT[0]:.4f}",
@@ -388,7 +395,7 @@ def chain_deck(runner, header, netlist, vdd, name, points, stop=None):
     lines += vco_circuit(vdd, points[0][1], points[0][0], CLOCK_LOADS)
     lines += [".control", "save ck0", "set wr_singlescale"]
     if stop is None:
-        lines += [f"tran 5p {PROBE_STOP:g} 0 5p",
+        lines += [f"tran 5p {PROBE_STOP:g} 0 {VCO_STEP}",
                   *period_lines(half, 2, 3, f"{RETRY_STOP:g}"),
                   "destroy all"]
     else:
@@ -397,7 +404,7 @@ def chain_deck(runner, header, netlist, vdd, name, points, stop=None):
         lines += [f"* band {band}, vctrl {vctrl:.4f} V",
                   f"alter vctl dc={vctrl:.6f}"]
         lines += [f"alter vb{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-        lines += ["tran 5p $tstop 0 5p",
+        lines += [f"tran 5p $tstop 0 {VCO_STEP}",
                   f"wrdata {runner.path(f'{name}_{n:02d}', '.txt').name} v(ck0)"]
         if stop is None:
             lines += period_lines(half, SETTLE_PERIODS, SETTLE_PERIODS + WINDOW_PERIODS, "$tstop")
@@ -454,18 +461,68 @@ def vco_table(runner, header, netlist, vdd, part, name, points):
     return [[band, vctrl, freq] for (band, vctrl), freq in zip(points, freqs)]
 
 
+def single_runs(header, netlist, folder, vdd, points, temp=None, jobs=2, tag="single"):
+    """Frequency at each (band, vctrl) from its own 40 ns run with vco_tune's 5 ps steps, read
+    after 20 ns; the reference that the short runs of measure() are checked against."""
+    runner = Runner(folder, jobs, tag, temp)
+    futures = []
+    for n, (band, vctrl) in enumerate(points):
+        lines = runner.header(f"VCO frequency, band {band}, vctrl {vctrl:.4f} V", header, netlist)
+        lines += vco_circuit(vdd, vctrl, band, CLOCK_LOADS)
+        lines += [".control", "save ck0", f"tran 5p {CHECK_STOP:g} 0 5p", "set wr_singlescale",
+                  f"wrdata {runner.path(f'{n:02d}', '.txt').name} v(ck0)", ".endc", ".end"]
+        futures.append(runner.submit("check", f"{n:02d}", "\n".join(lines) + "\n"))
+    try:
+        found = []
+        for n, future in enumerate(futures):
+            future.result()
+            data = runner.table(f"{n:02d}", 1)
+            edges = phase.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
+            found.append(phase.mean_frequency(edges[edges > CHECK_FROM]))
+        return found
+    finally:
+        runner.close()
+
+
 # detector latency
 
-def latency_deck(runner, header, netlist, vdd, band, vctrl, period):
-    """VCO, clock buffer and detector with a few lone data transitions at eighths of a period."""
-    times = [LATENCY_START + n * LATENCY_SPACING * period for n in range(TRANSITIONS)]
-    stop = times[-1] + 3 * period
+def transition_times(edges90, edges270, start, count=TRANSITIONS, fit_from=CLOCK_FIT_FROM):
+    """Data transitions an eighth of a period before and after the edge clocks, in the order
+    lane A up, lane B up, lane A down, lane B down, two periods apart from `start` on.
+
+    The edge clocks are extrapolated from lines fitted through their rising edges after
+    `fit_from`. Returns (time, lane, sign) at the pins."""
+    fits = {}
+    for lane, edges in (("a", edges90), ("b", edges270)):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[edges >= fit_from]
+        if len(edges) < 3:
+            raise phase.MeasureError(f"{len(edges)} edge-clock edges to fit for lane {lane}")
+        slope, offset = np.polyfit(np.arange(len(edges)), edges, 1)
+        fits[lane] = (offset, slope)
+    period = (fits["a"][1] + fits["b"][1]) / 2
+    found = []
+    for n in range(count):
+        lane = "ab"[n % 2]
+        sign = ("up", "dn")[(n // 2) % 2]
+        offset, slope = fits[lane]
+        edge_index = math.ceil((start + TRANSITION_SPACING * n * period - offset) / slope)
+        edge = offset + edge_index * slope
+        found.append((edge + (-1 if sign == "up" else 1) * TRANSITION_OFFSET * period, lane, sign))
+    return found, period
+
+
+def latency_deck(runner, header, netlist, vdd, band, vctrl, name, stop, transitions=()):
+    """VCO, clock buffer and detector; data from 100 ohm with 0.3 pF at each pin, toggled at the
+    given pin times (the source leads by the pins' RC)."""
     high, low = DIN_CM + DIN_AMPLITUDE, DIN_CM - DIN_AMPLITUDE
     positive, level = [(0.0, low)], low
-    for t in times:
+    for when in transitions:
         new = high if level == low else low
-        positive += [(t - DIN_EDGE / 2, level), (t + DIN_EDGE / 2, new)]
+        middle = when - RIN * CPIN
+        positive += [(middle - DIN_EDGE / 2, level), (middle + DIN_EDGE / 2, new)]
         level = new
+    positive.append((stop, level))
     negative = [(t, 2 * DIN_CM - v) for t, v in positive]
     lines = runner.header("detector latency", header, netlist, "cells/bbpd.spice")
     lines += vco_circuit(vdd, vctrl, band, DETECTOR_CLOCK_LOADS)
@@ -479,19 +536,40 @@ def latency_deck(runner, header, netlist, vdd, band, vctrl, period):
         f"cpin_p din_p 0 {CPIN}", f"cpin_n din_n 0 {CPIN}",
     ]
     vectors = "v(ck0) v(ck90) v(ck180) v(ck270) v(din_p) v(din_n) v(up_a) v(dn_a) v(up_b) v(dn_b)"
-    # The detector's timing is read to about a picosecond, so 10 ps steps do.
+    # Steps of up to 20 ps move the latency by about 1.5 ps against 10 ps and save a third.
     lines += [".control", f"save {vectors.replace('v(', '').replace(')', '')}",
-              f"tran 5p {stop:.4e} 0 10p", "set wr_singlescale",
-              f"wrdata {runner.path('latency', '.txt').name} {vectors}",
+              f"tran 5p {stop:.4e} 0 20p", "set wr_singlescale",
+              f"wrdata {runner.path(name, '.txt').name} {vectors}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def latency(runner, vdd, period):
-    data = runner.table("latency", 10)
-    names = ("ck0", "ck90", "ck180", "ck270", "din_p", "din_n", "up_a", "dn_a", "up_b", "dn_b")
-    time = data[:, 0]
-    wave = {name: data[:, n + 1] for n, name in enumerate(names)}
+LATENCY_VECTORS = ("ck0", "ck90", "ck180", "ck270", "din_p", "din_n", "up_a", "dn_a", "up_b", "dn_b")
+
+
+def latency_waves(runner, name):
+    data = runner.table(name, len(LATENCY_VECTORS))
+    return data[:, 0], {vector: data[:, n + 1] for n, vector in enumerate(LATENCY_VECTORS)}
+
+
+def latency(runner, header, netlist, vdd, band, vctrl):
+    """Two runs of the same deck: the first, with the data still, gives the edge clocks; the
+    second places the transitions an eighth of a period from them, where every latch decides
+    cleanly, and reads the decisions."""
+    runner.run("latency", runner.path("clocks"), latency_deck(runner, header, netlist, vdd, band, vctrl,
+                                                               "clocks", CLOCK_RUN))
+    time, wave = latency_waves(runner, "clocks")
+    try:
+        placed, period = transition_times(phase.crossings(time, wave["ck90"], vdd / 2, "rise"),
+                                          phase.crossings(time, wave["ck270"], vdd / 2, "rise"), CLOCK_RUN)
+    except phase.MeasureError as error:
+        raise spice.SpiceError(f"latency: {error}") from error
+    times = [when for when, _, _ in placed]
+    stop = times[-1] + 3 * period
+    runner.run("latency", runner.path("latency"), latency_deck(runner, header, netlist, vdd, band, vctrl,
+                                                                "latency", stop, times))
+    time, wave = latency_waves(runner, "latency")
+
     crossings = np.sort(np.concatenate([phase.crossings(time, wave["din_p"] - wave["din_n"], 0.0, edge)
                                         for edge in ("rise", "fall")]))
     if len(crossings) != TRANSITIONS:
@@ -506,15 +584,15 @@ def latency(runner, vdd, period):
         records = decision_latency(time, wave, vdd, crossings, period)
     except phase.MeasureError as error:
         raise spice.SpiceError(f"latency: {error}") from error
+    expected = [(lane, sign) for _, lane, sign in placed]
+    if [(r["lane"], r["sign"]) for r in records] != expected:
+        raise spice.SpiceError(f"latency: decisions {records} where {expected} were placed")
     lanes = {lane: [r["latency_s"] for r in records if r["lane"] == lane] for lane in ("a", "b")}
-    if not all(lanes.values()):
-        raise spice.SpiceError(f"latency: transitions clear of the clocks in lanes {[k for k, v in lanes.items() if v]}")
-    clock = phase.crossings(time, wave["ck0"], vdd / 2, "rise")
     return {
-        "latency_s": float(np.mean([r["latency_s"] for r in records])),
+        "latency_s": float(np.mean([np.mean(values) for values in lanes.values()])),
         "latency_lane": {lane: float(np.mean(values)) for lane, values in lanes.items()},
         "decision_width_s": float(np.mean([r["width_s"] for r in records])),
-        "latency_period_s": float(np.mean(np.diff(clock[clock > crossings[0] - period]))),
+        "latency_period_s": float(period),
         "latency_events": [{key: (round(value, 15) if isinstance(value, float) else value)
                             for key, value in r.items()} for r in records],
     }
@@ -574,8 +652,7 @@ def collect(runner, header, netlist, vdd, temp, bands_curve, vctrl_grid):
                                  [(band, v) for v in vctrl_grid]) for band in bands_curve]
     band_rows = bands.result()
     nearest = min(band_rows, key=lambda row: abs(math.log(row[2] / F_VCO)))
-    detector = runner.submit("latency", "latency",
-                             latency_deck(runner, header, netlist, vdd, nearest[0], vref_preset, 1 / nearest[2]))
+    detector = runner.pool.submit(latency, runner, header, netlist, vdd, nearest[0], vref_preset)
 
     params = {"vdd": vdd, "temp": temp, "vmid_v": vmid, "preset_ohm": preset_ohm}
     params["amp"] = [[vint, values["vref"] - values["vint"]] for vint, values in zip(AMP_GRID, at_level)]
@@ -615,8 +692,7 @@ def collect(runner, header, netlist, vdd, temp, bands_curve, vctrl_grid):
     params["vco_band"] = band_rows
     params["vco_curve"] = [row for future in curves for row in future.result()]
 
-    detector.result()
-    params |= latency(runner, vdd, 1 / nearest[2])
+    params |= detector.result()
     params["latency_band"] = nearest[0]
 
     with runner.lock:
@@ -652,10 +728,25 @@ def summary(params):
     }
 
 
+def check_points(params, header, netlist, folder, vdd, temp):
+    """The lowest, middle and highest band of the band table and both ends and the middle of
+    the first and last curve, each against its own 40 ns run."""
+    bands = params["vco_band"]
+    curve = params["vco_curve"]
+    first = [row for row in curve if row[0] == curve[0][0]]
+    last = [row for row in curve if row[0] == curve[-1][0]]
+    rows = [bands[0], bands[len(bands) // 2], bands[-1], first[0], first[len(first) // 2], first[-1],
+            last[0], last[-1]]
+    singles = single_runs(header, netlist, folder, vdd, [(row[0], row[1]) for row in rows], temp=temp)
+    return [{"band": row[0], "vctrl": row[1], "short_hz": row[2], "single_hz": single,
+             "ppm": (row[2] / single - 1) * 1e6} for row, single in zip(rows, singles)]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temp", type=float, help="temperature for every deck, in place of the corner's")
     parser.add_argument("--out", help="JSON file, params.json in $SIGNOFF_DIR by default")
+    parser.add_argument("--check", action="store_true", help="compare some VCO points with 40 ns single runs")
     arguments = parser.parse_args()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -669,11 +760,19 @@ def main():
     except (spice.SpiceError, phase.MeasureError, ValueError, OSError) as error:
         print(f"params failed: {error}", file=sys.stderr)
         sys.exit(1)
+    if arguments.check:
+        try:
+            params["vco_check"] = check_points(params, header, netlist, folder, vdd, arguments.temp)
+        except (spice.SpiceError, phase.MeasureError, ValueError, OSError) as error:
+            print(f"params check failed: {error}", file=sys.stderr)
+            sys.exit(1)
     write(params, arguments.out or folder / "params.json")
     for name, value in summary(params).items():
         print(f"{name} = {value}")
     for part, seconds in params["cpu_parts_s"].items():
         print(f"cpu {part}: {seconds:.1f} s", file=sys.stderr)
+    if arguments.check:
+        print(f"vco_check_ppm = {max(abs(row['ppm']) for row in params['vco_check']):.1f}")
 
 
 if __name__ == "__main__":
