@@ -21,22 +21,23 @@ that covers it. "Open" means the covering test is not built yet and the case sta
        (0.25 MHz) and relaxes with a 2.5 us time constant, longer than the run, so slew reads 20 % low
        and the loop can slip.
      - blocking
-     - Start codes from block searches at the same corner, then a 60 ns open-loop run on the whole
-       netlist, its frequency from a line through every clock edge after 12 ns, and up to three
+     - Start codes from the model's calibration at the same corner after 40 us of tracking, then a
+       60 ns open-loop run on the whole netlist, its frequency from a line through every clock edge after 12 ns, and up to three
        secant steps of vint while the start is more than 20 ppm off. Slew is the mean of a rising and
        a falling ramp.
-     - ``loop.start_ppm``, ``loop.vint_step_mv``, ``slew.offset_muis``
+     - ``loop.model_vint_v``, ``loop.start_ppm_model``, ``loop.vint_step_mv``, ``loop.start_ppm``,
+       ``slew.offset_muis``
      - runs
    * - R2
      - The peak-to-peak definition of jitter transfer puts 0.5 MUI/s at 1.77 MHz, on the 1.8 MHz limit.
      - serious
      - Transfer is taken at the modulation frequency (sine fit), 2.87 MHz per MUI/s.
-     - ``model.f3db_mhz`` and the transfer script's known-answer test
-     - open (model)
+     - ``model.f3db_mhz`` beside ``model.f3db_pp_mhz``; the transfer script's known-answer tests
+     - runs
    * - R3
      - Integral charge per decision below switch charge injection moves the integral balance.
      - serious
-     - C_int of 200 pF, integral output enabled one VCO cycle in nine with Icp/16 a lane, dummy
+     - C_int of 200 pF, integral output enabled one VCO cycle in 21 with Icp/20 a lane (R15), dummy
        switches, break-before-make steering, Icp of 8 uA.
      - ``cp_pulse.error_pct`` (project row cp_pulse_error)
      - runs
@@ -62,8 +63,9 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - vint leakage during the 16 ms slew trim skews the trim and the handover.
      - serious
      - Up, down, down, up windows; re-pull after the trim; leakage measured and fed to the model.
-     - ``lf_hold.leak_pa`` (project row lf_leakage); ``cal_bench``
-     - partly open (model)
+     - ``lf_hold.leak_pa`` (project row lf_leakage); ``cal_bench``; the model's calibration, with the
+       leakage measured at the corner
+     - runs
    * - R8
      - The whole-circuit transient may not fit CI.
      - serious
@@ -80,34 +82,36 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - The first trim step is 6.25 %.
      - minor
      - Budget reads 6.25 % at the lowest code.
-     - ``model.slew_muis``
-     - open (model)
+     - ``model.slew_muis`` and ``model.trim`` at every corner; row slew_agreement
+     - runs; agreement pending
    * - R11
      - A pathological line gives one decision every 10 VCO cycles; with an integral enable one cycle in
        eight the decisions can all miss the enabled cycle, so a 74 kHz offset left by calibration is
        never integrated and the line slips.
      - serious
-     - Integral enable one VCO cycle in nine (a mod-9 sequence), which every residue of a 10-cycle
-       decision period meets.
-     - ``div8.int_en_cycles`` (project row integral_enable_period); a full pathological line at both
-       parities in the model
-     - circuit runs; model test open
+     - Integral enable one VCO cycle in 21 (R15), prime to the 10-cycle decision period, so every
+       residue meets it.
+     - ``div8.int_en_cycles`` (project row integral_enable_period); project row
+       model_pathological_line (a full line at two enable phases, started 100 ppm off at each sign)
+     - circuit runs; the model's line slips from 100 ppm at two corners (pending, see the design
+       notes)
    * - R12
      - The temperature moves after calibration; Kvco, Icp and R drift, and the 3 dB point leaves
        1.1 to 1.8 MHz although every row recalibrates at its own temperature.
      - serious
      - Budget the change of Kvco * Icp * R after the move within the slew window; a project row for the
        model's 3 dB point at the opposite temperature with band and trim kept.
-     - Project row on ``model`` at the moved temperature
-     - open (model)
+     - Project row model_moved_bandwidth (``model_moved.f3db_moved_mhz``)
+     - runs
    * - R13
      - Data absent for seconds after calibration lets vint leak away, so the loop can't pull in when
        data arrives and cal_done stays high.
      - serious
      - The FSM stays clocked in track, compares VCO/8 with the reference, and beyond 500 ppm drops
        cal_done and repeats the frequency pull.
-     - ``cal_bench`` (a frequency jump in track); a model run with data that arrives late
-     - partly open (model)
+     - ``cal_bench`` (a frequency jump in track); project row model_late_data (a hold of 2 s of the
+       corner's leakage, then data)
+     - runs
    * - R14
      - Slow corner, 1.62 V, calibrated at 85 °C: after a move to -40 °C with the band kept, no control
        voltage reaches 742.5 MHz. The ring drifted about 13 % between the two temperatures, and the

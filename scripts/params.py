@@ -610,7 +610,7 @@ def corner_temperature(header):
 
 def measure(header, netlist, folder, vdd, temp=None, bands_curve=(4, 8, 12), vctrl_grid=VCTRL_GRID,
             jobs=2, tag="p"):
-    """Every parameter of the loop model at one corner; see doc/loop_model_parameters.md."""
+    """Every parameter of the loop model at one corner, as a JSON-ready dict in SI units."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())

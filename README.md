@@ -30,6 +30,7 @@ calibration codes (band, trim, pd_en, force_up, force_dn, int_hold, vmid_en) as 
 | `clk_buf` | restores the four quadrature phases to full swing |
 | `div8` | VCO/8 for the calibration, and the integral enable, one VCO cycle in 21 |
 | `out_buf` | 2:1 mux to full-rate dout (one lane delayed half a cycle by a latch), and clk_out |
+| `cal_fsm` | calibration FSM in SystemVerilog (`rtl/cal_fsm.sv`), clocked at VCO/8: preset, band search, frequency pull, slew trim, re-pull, and track with a 500 ppm frequency watch |
 
 ## Results
 
@@ -138,7 +139,8 @@ LVS catches it.
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
-Magic and Netgen, KLayout's Python module (in `$PYTHON_EXE`, for the layout plot only) and the SKY130
+Magic and Netgen, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`,
+matplotlib (for the make targets' plots), KLayout's Python module (in `$PYTHON_EXE`, for the layout plot only) and the SKY130
 kit under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS from `signoff run` is signed off.
 A verdict of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -160,23 +162,52 @@ layout fault). It fails on SIGNOFF FAIL.
 | `make slew CORNER=...` | `slew` bench at one corner |
 | `make corners` | `signoff run signoff/retimer.toml`, every bench at every corner |
 | `make test` | Python tests |
-| `make cal`, `make jtf`, `make step` | not built yet (the model and the calibration logic); they stop with a message |
+| `make cal CORNER=...` | the `model` bench at one corner through `signoff sim`, then the calibration's steps and codes |
+| `make jtf AMP=0.2UI` | the model's jitter transfer swept at that amplitude (from the `make cal` folder); prints the 3 dB point and peaking, writes `build/model/CORNER/jtf.csv` and `.png` |
+| `make step STEP=0.5UI` | the model's recovery from that input phase step; prints the settling time and direction, writes `step.csv` and `.png` |
 | `make vco-layout` | draws the VCO core into `build/layout/vco.gds` with Magic |
 | `make vco-lvs`, `make vco-pex` | DRC and LVS of the drawn VCO, and its extracted netlist in `build/extracted/vco.spice` |
 | `make vco-plot` | redraws `doc/vco_layout.png` from the GDS |
-| `make datasheet` | not built yet; it stops with a message |
+| `make datasheet` | `scripts/datasheet.py`: `doc/datasheet.md` and its plots from the last `make corners` run |
+
+## Real-number model and calibration logic
+
+The loop model (`model/loop_model.sv`) is real-number SystemVerilog run by Verilator around the
+calibration FSM's RTL, unchanged. It steps once per VCO cycle in real time: both lanes sample the
+nearest data boundary at ck90 and ck270, each decision reaches the pump a measured latency later and
+lasts one cycle, the proportional current sets vctrl about vint, the integral current moves vint on
+C_int one cycle in 21 (with leakage and the preset), and the VCO's period follows from its frequency
+table at the band and the cycle's mean vctrl. The FSM runs on VCO/8, and the reference is an exact
+74.25 MHz.
+
+Every parameter is measured at the same corner inside the bench that uses it (`scripts/params.py`):
+the VCO's frequency at the preset for all 16 bands and against vctrl on the bands near the selection
+(extracted VCO with its clock buffer and the latches' loads), vctrl against vint idle and forced up
+and down at every trim code and three vint levels, the integral current forced up and down at every
+trim code, C_int, vint's leakage, the preset voltage and its source resistance, and the detector's
+latency. `scripts/loop_model.py` turns them into the model's tables and runs schedules of segments
+(data, phase modulation or steps, frequency offsets, a blend towards the moved temperature).
+`scripts/transfer.py` fits the output phase with a sine at the modulation frequency, with
+known-answer tests.
+
+The calibration logic has three benches with no corners: `cal_bench` (a Verilator testbench around
+the FSM with a behavioural VCO and reference), `cal_reset` (Icarus, outputs after reset with the
+clocks stopped) and `cal_flow` (the stock OpenROAD flow on sky130hd at 6.5 ns, timed at its slow and
+fast corners with a 5 % derate). The planted fault `tests/faults/band_keep_compare.patch` keeps a band
+bit on the wrong compare, and `cal_bench` catches it. The planted circuit fault
+`tests/faults/lf_resistor_half.patch` leaves out one half of the proportional resistor, which the trim
+range cannot take back at the fast corner, and the model's 3 dB point leaves its window there.
 
 ## How the whole-circuit runs start
 
-Until the model exists, the `loop` and `slew` benches find their own start codes with the
-calibration's rules, inside the same command bench and at the same corner. The band is the one
-nearest 742.5 MHz at the vint that the real preset divider gives, vint is then searched on the VCO
-block, and the trim is the code whose forced up and down pump step gives the slew nearest 0.5 MUI/s.
-A 60 ns run of the whole core with the detector off then measures the start frequency from a line
+The `loop` and `slew` benches take band, trim and vint from the model's calibration at the same
+corner, after 40 µs of tracking on scrambled data, inside the same command bench. A 60 ns run of the whole core with the detector off then measures the start frequency from a line
 fitted through every clock edge after 12 ns (the data moves single edges by a few ps), and secant
 steps of vint bring it within 20 ppm. Short runs with the detector off then hold the input at four
 delays and bisect between them to find the delay at which the decisions change from up to down, so
-the locked run starts at the lock point. Both benches print the block search's vint, the correction and the final start error.
+the locked run starts at the lock point. Both benches print the model's vint, the start error it gives on
+the whole core, the correction and the final start error. `slew` also runs the model's own ±0.3 UI
+steps and prints `slew_error_pct` against it.
 
 Every whole-circuit deck starts the ring from one snapshot of its running state, so the clock's phase
 at the start is the same in every deck. Static control inputs are driven through 2 kΩ from logic

@@ -322,3 +322,55 @@ The routed block has 1872 cells in 13,837 µm² and no routing violations, again
 The flow now takes 5.7 min of CPU time (3.8 min on two threads) instead of 12, with the same
 settings. Most of what is left is routing. Pin access runs once in global and once in detailed
 routing, about 2 min together, and the detailed router takes about 2.4 min.
+
+## Model's temperature move ran back
+
+The first schedule for the temperature move ramped the blend between the corner's parameters and the
+moved ones to 1 over 2 ms, and the loop tracked it without a slip. The next segment then slipped 1689
+times: every segment carried a blend target, 0 by default, so the segment after the move ramped the
+circuit back to the corner's temperature. A segment now keeps the blend unless it names a target
+(a negative target means keep), and the moved runs hold it at 1 after the ramp.
+
+## Model trace times rounded to 10 ns
+
+The first jitter-transfer sweep stopped with "time does not increase". The trace printed its times
+with six digits, which at 17 ms of calibration is 10 ns, coarser than the two VCO cycles between
+rows. Times are now printed with twelve digits.
+
+## Pathological line from 100 ppm off
+
+In the model, a pathological line (one transition in 20 bits) started 100 ppm off the data rate slips
+once at each sign at tt_1v80_27 and ss_1v62_m40, and never at ff_1v98_85 (model bench runs at the
+commit that added scripts/params.py). At tt_1v80_27 it pulls in without a slip from 70 ppm (worst
+phase error 0.17 UI) and slips from 100 ppm. The cause is the loop's own arithmetic. On such a line
+one lane decides once in ten VCO cycles, so the proportional path holds only Δf/20, about 25 kHz, and
+the integral slope is a tenth of its scrambled-data value of about 4.5e10 Hz/s. The remaining
+offset of about 50 kHz takes some 11 µs to integrate away, and the phase moves by about
+(50 kHz)² / (2 · 4.5e9 Hz/s), roughly half a UI, in that time. Raising the integral slope would take
+out the slip but breaks its 1e11 Hz/s budget at ff_1v98_85, where it already reads 6.3e10. The
+calibration hands over within 100 ppm and tracking on scrambled data then brings the offset to a few
+ppm, so a slip needs a pathological line straight after the pull. The row stays in the pending list
+with its figure; one attempt is recorded here (the design as it stands), two more are owed.
+
+## Slew trim codes from the model's pump table
+
+The model calibrates to trim 12 at tt_1v80_27, 22 at ss_1v62_m40 and 7 at ff_1v98_85, where the block
+searches it replaces chose 11, 24 and 6. The model's slew after calibration reads 0.483, 0.455 and
+0.510 MUI/s there, about 10 % below the transistor ramps of the earlier run (0.531 to 0.549). The
+model's proportional step is the pump's measured vctrl step through the VCO table, and its decision
+density comes from the bit pattern. Where the two disagree is not settled yet, so the agreement row
+stays pending until `slew` has run from the model's codes.
+
+## Model's VCO table against the whole core
+
+The plan measures the model's VCO table inside `retimer_core` with the detector off, so that the
+loads are the real ones. A run of the whole core costs about 1.3 s of CPU a nanosecond against
+0.23 s for the VCO with its clock buffer, and the table needs some 30 points of 15 ns at every
+corner in three benches, so the table is taken on the VCO and clock buffer with the latches' loads
+estimated (55, 25, 35 and 25 fF). In the clean-clone CI run at the commit that added
+scripts/params.py, the whole core at tt_1v80_27 ran 13 564 ppm faster than the model predicted at the
+model's vint (its first start check), about what the block searches had shown before (+13 298 ppm).
+The start check and secant steps take this out before every locked run, and both benches print it.
+The model's dynamics depend on the gain and the pump step, not on this offset, but the handover is
+not within the 20 ppm that the plan asks of the model alone. Scaling the table by one whole-core
+point at the model's band is the next step.
