@@ -108,6 +108,26 @@ Figures the benches print beside the rows, from the same runs:
 The block search runs on the VCO and clock buffer alone, so its start error on the whole core is
 large. The secant steps on the whole netlist take it within 20 ppm before the locked runs start.
 
+The tables above come from the run at commit 092e2a3, before the model and the calibration logic
+landed. The model's own figures below come from `signoff sim signoff/retimer.toml model --corner C`
+runs outside CI: ss_1v62_m40 and ff_1v98_85 on the code of commit 15b8db9, tt_1v80_27 on an earlier
+version of the parameter script (5 ps VCO steps, three curve bands), which picked trim 12 where the
+later script picks 11. They are model figures, with parameters from transistor benches at the same
+corner and the extracted VCO.
+
+| model figure | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
+|---|---|---|---|---|
+| 3 dB point at 0.2 UI p-p (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.429 | 1.431 | 1.353 |
+| the same from the peak-to-peak ratio (`model.f3db_pp_mhz`) | | 2.045 | 2.008 | 1.928 |
+| jitter peaking (`model.peaking_db`, stretch) | below 0.1 dB | 0.007 | 0.005 | 0.009 |
+| 0.5 UI step settled within 0.05 UI (`model.settle_us`) | at most 1.5 µs | 0.827 | 0.861 | 0.829 |
+| slew of ±0.3 UI steps (`model.slew_muis`) | | 0.483 | 0.455 | 0.510 |
+| band, trim after calibration | | 7, 12 | 13, 22 | 7, 7 |
+| calibration time (`model.cal_us`) | | 17 220 µs | 17 890 µs | 17 448 µs |
+| slips on a pathological line from 100 ppm off (`model.path_slips`) | 0 | 5 | 4 | 0 |
+| late data locks (`model.late_locked`) | 1 | 1 | 1 | 1 |
+| 3 dB point after the temperature move (`f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.467, 1.474 | | |
+
 Rows that are not met yet, and the parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
 
