@@ -268,3 +268,45 @@ time-out. In the next run (commit ac9b978) every phase of the same benches ran a
 (three start checks took 7 minutes against 4), and the slew ramps were stopped at 0.61 of their 0.8 µs,
 so that run failed. The time-outs of `loop` and `slew` are now 90 minutes. They guard against a hung
 run; no figure depends on them.
+
+## VCO tables from a band staircase
+
+The model's VCO tables were first measured as a staircase, every band in one transient for 14 ns
+each. The levels did not settle. Switching a group of band units moves their drains by about a volt,
+and their gate-drain capacitance kicks the DAC gate node, which recovers slowly through the master
+units and the gate-lift capacitor. After the change from band 7 to 8 the frequency was still 3.9 %
+low 14 ns later, and other levels were up to 0.75 % off (tt_1v80_27, extracted VCO). A step of
+vctrl settles no faster, with a time constant of about 9 ns on the same node. Every point now runs
+from its own operating point, one after another in one ngspice process. From there the ring starts
+up to 6 % fast, and hot there is a tail of a few hundred ppm that decays over about 5 ns, so the
+frequency is read over two periods after both 7 periods and 10 ns. Against 40 ns runs read after
+20 ns the tables agree within 48 to 320 ppm at tt_1v80_27, ss_1v62_m40, ff_1v98_85 and tt at 85 °C.
+By the same reference, the window of `vco_tune` (nine periods from 4 ns) reads 260 to 820 ppm high
+on bands 0 to 15 at tt_1v80_27.
+
+## Pump operating points from scratch
+
+In ngspice's HSPICE mode every `op`, and every point of a `.dc` sweep, starts from zero. The replica
+amplifiers stop the direct Newton iteration there, so each point fell back to gmin stepping, about
+0.3 s, and the 384 pump states of the model took 75 s. Sweeping the states from one to the next in
+the default mode did not help either, since the Jacobian went singular inside the pump's logic
+gates as they crossed their thresholds, even in steps of 45 mV. Each state now starts from a
+`.nodeset` of the analog nodes of a solution at the same vint, found as the nodes away from the
+rails that move less than 50 mV between three states that differ in every trim bit and force. Every
+point then converges directly in about 20 ms, with the same results to the last printed digit.
+
+## Leakage operating point with KLU
+
+With gmin at 1e-15 S and KLU, the leakage deck lost its operating point at ss_1v62_m40. Gmin and
+source stepping failed, ngspice fell back to a transient operating point and read 1.7 µA at 1.2 V.
+The default solver converges there and reads 0.011, -0.001 and -0.006 pA at 0.5, 0.85 and 1.2 V,
+so the leakage deck does not use KLU. A fallback to the transient operating point fails the run.
+
+## Detector latency from transitions near a data latch
+
+The first latency bench toggled the data at eighths of a period from a start of unknown clock
+phase and kept the transitions more than 60 ps from every clock edge. At ss_1v62_m40 one of them,
+62 ps after ck0, gave lane B's down decision instead of lane A's up, because the StrongARM samples
+later than its clock's crossing of vdd/2. A first run with the data still now gives the edge
+clocks, and the second places every transition an eighth of a period from ck90 or ck270, about
+170 ps from every latch's clock. Each must give exactly the expected decision.
