@@ -33,10 +33,11 @@ CINT_NOMINAL = 4 * 50e-12
 CINT_TOLERANCE = 0.2
 LEAK_GMIN = 1e-15
 
-# VCO frequency window: the ring starts fast from its operating point and the error roughly
-# halves every period, so edges before both 6 periods and 8 ns are skipped.
-SETTLE_PERIODS = 6
-SETTLE_TIME = 8e-9
+# VCO frequency window: the ring starts up to 6 % fast from its operating point. The error
+# halves every period at first, and when hot a tail of a few hundred ppm decays over about
+# 5 ns, so edges before both 7 periods and 10 ns are skipped.
+SETTLE_PERIODS = 7
+SETTLE_TIME = 10e-9
 WINDOW_PERIODS = 2
 WINDOW_SPREAD = 5e-4
 PROBE_STOP = 6e-9
@@ -75,6 +76,8 @@ def sweep_code(trim, mode):
 
 
 def decode(value):
+    if not math.isfinite(value):
+        raise spice.SpiceError(f"sweep value {value} is no pump code")
     code = int(math.floor(value))
     if abs(value - code - 0.5) > 1e-6 or not 0 <= code < 3 * TRIMS:
         raise spice.SpiceError(f"sweep value {value} is no pump code")
@@ -610,7 +613,7 @@ def corner_temperature(header):
 
 def measure(header, netlist, folder, vdd, temp=None, bands_curve=(4, 8, 12), vctrl_grid=VCTRL_GRID,
             jobs=2, tag="p"):
-    """Every parameter of the loop model at one corner, as a JSON-ready dict in SI units."""
+    """Every parameter of the loop model at one corner, as doc/model_parameters.md lists them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
