@@ -56,7 +56,9 @@ DIN_CM = 1.1
 DIN_AMPLITUDE = 0.2
 DIN_EDGE = 100e-12
 TRANSITIONS = 8
-CLOCK_RUN = 8e-9
+# The edge clocks are fitted from 4 ns on; 12 ns leaves six edges a lane where 8 ns left two for
+# ck270 on the slowest ring, at tt_1v80_27 moved to -40 C.
+CLOCK_RUN = 12e-9
 CLOCK_FIT_FROM = 4e-9
 TRANSITION_SPACING = 2
 TRANSITION_OFFSET = 1 / 8
@@ -389,7 +391,7 @@ def vco_circuit(vdd, vctrl, band, loads):
     return lines
 
 
-def chain_deck(runner, header, netlist, vdd, name, points, stop=None):
+def chain_deck(runner, header, netlist, vdd, name, points, stop=None, step=VCO_STEP):
     """One ngspice run for a list of (band, vctrl) points in rising frequency, each from its own
     operating point. Each run's length comes from the period of the one before, so the first
     gets a short probe run unless a fixed stop is given."""
@@ -398,7 +400,7 @@ def chain_deck(runner, header, netlist, vdd, name, points, stop=None):
     lines += vco_circuit(vdd, points[0][1], points[0][0], CLOCK_LOADS)
     lines += [".control", "save ck0", "set wr_singlescale"]
     if stop is None:
-        lines += [f"tran 5p {PROBE_STOP:g} 0 {VCO_STEP}",
+        lines += [f"tran 5p {PROBE_STOP:g} 0 {step}",
                   *period_lines(half, 2, 3, f"{RETRY_STOP:g}"),
                   "destroy all"]
     else:
@@ -407,7 +409,7 @@ def chain_deck(runner, header, netlist, vdd, name, points, stop=None):
         lines += [f"* band {band}, vctrl {vctrl:.4f} V",
                   f"alter vctl dc={vctrl:.6f}"]
         lines += [f"alter vb{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-        lines += [f"tran 5p $tstop 0 {VCO_STEP}",
+        lines += [f"tran 5p $tstop 0 {step}",
                   f"wrdata {runner.path(f'{name}_{n:02d}', '.txt').name} v(ck0)"]
         if stop is None:
             lines += period_lines(half, SETTLE_PERIODS, SETTLE_PERIODS + WINDOW_PERIODS, "$tstop")
@@ -440,6 +442,9 @@ def chain_frequencies(runner, name, points, vdd):
     """Frequencies of a chain's points; None where the run was too short."""
     found = []
     for n in range(len(points)):
+        if not runner.path(f"{name}_{n:02d}", ".txt").exists():
+            found.append(None)
+            continue
         data = runner.table(f"{name}_{n:02d}", 1)
         try:
             found.append(settled_frequency(data[:, 0], data[:, 1], vdd / 2))
@@ -449,14 +454,30 @@ def chain_frequencies(runner, name, points, vdd):
 
 
 def vco_table(runner, header, netlist, vdd, part, name, points):
-    """Run a chain, rerun any point whose run was too short at a fixed length, return
-    [band, vctrl, freq] rows in the order of the points."""
-    runner.run(part, runner.path(name), chain_deck(runner, header, netlist, vdd, name, points))
+    """Run a chain, rerun any point whose run was too short or stopped at a fixed length, return
+    [band, vctrl, freq] rows in the order of the points.
+
+    A chain can stop with "timestep too small" part way (seen on band 7 at 1.3 V and 85 C, and at
+    -40 C), which ends the run; the retry takes the points left over with 5 ps steps in place of 7 ps,
+    so the time steps fall elsewhere."""
+    stopped = False
+    try:
+        runner.run(part, runner.path(name), chain_deck(runner, header, netlist, vdd, name, points))
+    except spice.SpiceError as error:
+        if "timestep too small" not in str(error):
+            raise
+        stopped = True
     freqs = chain_frequencies(runner, name, points, vdd)
+    if stopped:
+        # the last table written holds the run that stopped, cut short
+        written = [n for n, point in enumerate(points) if runner.path(f"{name}_{n:02d}", ".txt").exists()]
+        for n in range(written[-1] if written else 0, len(points)):
+            freqs[n] = None
     missing = [point for point, freq in zip(points, freqs) if freq is None]
     if missing:
         retry = f"{name}_retry"
-        runner.run(part, runner.path(retry), chain_deck(runner, header, netlist, vdd, retry, missing, RETRY_STOP))
+        runner.run(part, runner.path(retry),
+                   chain_deck(runner, header, netlist, vdd, retry, missing, RETRY_STOP, step="5p"))
         for point, freq in zip(missing, chain_frequencies(runner, retry, missing, vdd)):
             if freq is None:
                 raise spice.SpiceError(f"{name}: no settled frequency at band {point[0]}, vctrl {point[1]:.3f} V")

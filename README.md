@@ -109,24 +109,30 @@ The block search runs on the VCO and clock buffer alone, so its start error on t
 large. The secant steps on the whole netlist take it within 20 ppm before the locked runs start.
 
 The tables above come from the run at commit 092e2a3, before the model and the calibration logic
-landed. The model's own figures below come from `signoff sim signoff/retimer.toml model --corner C`
-runs outside CI: ss_1v62_m40 and ff_1v98_85 on the code of commit 15b8db9, tt_1v80_27 on an earlier
-version of the parameter script (5 ps VCO steps, three curve bands), which picked trim 12 where the
-later script picks 11. They are model figures, with parameters from transistor benches at the same
-corner and the extracted VCO.
+landed. The model's figures below come from the clean-clone run of `.ci/run` at commit 15b8db9
+(benches `model`, `model_moved` and `slew`). They are model figures, with parameters from transistor
+benches at the same corner and the extracted VCO. That run ended in SIGNOFF FAIL, because
+`model_moved` stopped at tt_1v80_27 (see the design notes, "Detector latency run too short at
+-40 C"); every other item passed or was pending.
 
-| model figure | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
-|---|---|---|---|---|
-| 3 dB point at 0.2 UI p-p (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.429 | 1.431 | 1.353 |
-| the same from the peak-to-peak ratio (`model.f3db_pp_mhz`) | | 2.045 | 2.008 | 1.928 |
-| jitter peaking (`model.peaking_db`, stretch) | below 0.1 dB | 0.007 | 0.005 | 0.009 |
-| 0.5 UI step settled within 0.05 UI (`model.settle_us`) | at most 1.5 µs | 0.827 | 0.861 | 0.829 |
-| slew of ±0.3 UI steps (`model.slew_muis`) | | 0.483 | 0.455 | 0.510 |
-| band, trim after calibration | | 7, 12 | 13, 22 | 7, 7 |
-| calibration time (`model.cal_us`) | | 17 220 µs | 17 890 µs | 17 448 µs |
-| slips on a pathological line from 100 ppm off (`model.path_slips`) | 0 | 5 | 4 | 0 |
-| late data locks (`model.late_locked`) | 1 | 1 | 1 | 1 |
-| 3 dB point after the temperature move (`f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.467, 1.474 | | |
+| model figure | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
+|---|---|---|---|---|---|
+| 3 dB point at 0.2 UI p-p (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.380 | 1.431 | 1.389 | 1.353 |
+| the same from the peak-to-peak ratio (`model.f3db_pp_mhz`) | | 1.946 | 2.008 | 1.977 | 1.928 |
+| jitter peaking (`model.peaking_db`, stretch) | below 0.1 dB | 0.004 | 0.005 | 0.004 | 0.009 |
+| 0.5 UI step settled within 0.05 UI (`model.settle_us`) | at most 1.5 µs | 0.877 | 0.861 | 0.804 | 0.829 |
+| band, trim after calibration | | 7, 11 | 13, 22 | 11, 22 | 7, 7 |
+| calibration time (`model.cal_us`) | | 17 220 µs | 17 890 µs | 17 833 µs | 17 448 µs |
+| model slew of ±0.3 UI steps, in `slew` (`slew.model_slew_muis`) | | 0.502 | 0.529 | 0.541 | 0.534 |
+| transistor slew against it (`slew.slew_error_pct`) | at most 15 % | 8.1 | 3.2 | 4.0 | 4.2 |
+| slips on a pathological line from 100 ppm off (`model.path_slips`) | 0 | 4 | 4 | 6 | 0 |
+| late data locks (`model.late_locked`) | 1 | 1 | 1 | 1 | 1 |
+| 3 dB point after the temperature move (`model_moved.f3db_moved_mhz`) | 1.1 to 1.8 MHz | no value | 1.517 | 1.274 | 1.534 |
+| start error on the whole core at the model's vint (`slew.start_ppm_model`) | | +13 564 | +338 | +5 248 | +27 728 |
+| start error after the secant steps (`slew.start_ppm`) | within 20 ppm | +3.3 | +18.6 | -1.1 | +5.2 |
+
+The transistor slew in that run was 0.543, 0.512, 0.519 and 0.557 MUI/s, so the stretch row
+(0.45 to 0.55) is missed at ff_1v98_85.
 
 Rows that are not met yet, and the parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -259,7 +265,7 @@ ramps in two threads. The `minutes` of each bench in `signoff/retimer.toml` is s
 | `loop` | 39 to 46 min a corner |
 | `slew` | 46 to 49 min a corner, in two threads |
 | `vco_ring` (`vco.toml`) | under 40 s for the four corners |
-| `cal_flow` | 6.8 to 7.1 min of wall time and 12.1 to 12.5 min of CPU time in two threads, once (`signoff sim`, outside the clean-clone run) |
+| `cal_flow` | 3.8 min of wall time and 5.7 min of CPU time in two threads, once (`signoff sim`, outside the clean-clone run, after the FSM was pipelined) |
 
 One whole run of `.ci/run` (tests, the VCO drawing, then both configurations with their planted
 faults) took 65.3 min of wall time on 8 cores in a clean clone with an empty HOME, above the aim of

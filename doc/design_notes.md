@@ -354,12 +354,13 @@ with its figure; one attempt is recorded here (the design as it stands), two mor
 
 ## Slew trim codes from the model's pump table
 
-The model calibrates to trim 12 at tt_1v80_27, 22 at ss_1v62_m40 and 7 at ff_1v98_85, where the block
-searches it replaces chose 11, 24 and 6. The model's slew after calibration reads 0.483, 0.455 and
-0.510 MUI/s there, about 10 % below the transistor ramps of the earlier run (0.531 to 0.549). The
-model's proportional step is the pump's measured vctrl step through the VCO table, and its decision
-density comes from the bit pattern. Where the two disagree is not settled yet, so the agreement row
-stays pending until `slew` has run from the model's codes.
+The model calibrates to trim 11 at tt_1v80_27, 22 at ss_1v62_m40 and ss_1v62_85, and 7 at ff_1v98_85,
+where the block searches it replaces chose 11, 24, 24 and 6. In the clean-clone CI run at commit
+15b8db9 the transistor ramps started from these codes read 0.543, 0.512, 0.519 and 0.557 MUI/s, and
+`slew.slew_error_pct` against the model's own ramps at the same corner read 8.1, 3.2, 4.0 and 4.2 %,
+inside the 15 % row. Separate model bench runs with an earlier parameter script had read the model's
+slew 10 to 15 % below the older transistor figures and had put the agreement row on the pending list
+before the two ran together.
 
 ## Model's VCO table against the whole core
 
@@ -416,3 +417,11 @@ phase and kept the transitions more than 60 ps from every clock edge. At ss_1v62
 later than its clock's crossing of vdd/2. A first run with the data still now gives the edge
 clocks, and the second places every transition an eighth of a period from ck90 or ck270, about
 170 ps from every latch's clock. Each must give exactly the expected decision.
+
+## Detector latency run too short at -40 C
+
+In the clean-clone run at 15b8db9, `model_moved` gave no value at tt_1v80_27. Its parameter script
+was an earlier version whose VCO curve deck stopped with "timestep too small" at -40 C. The final
+script, run alone on the same bench, then stopped in the detector's latency: the first of its two
+runs, 8 ns long, fits the edge clocks from 4 ns on, and on the ring at -40 C ck270 crossed only twice
+in that span, where the fit needs three. The clock run is now 12 ns, which leaves six edges a lane.
