@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import loop_model, params, slew, transfer  # noqa: E402
-from scripts.loop_model import Segment, NONE, PATHOLOGICAL, STEP  # noqa: E402
+from scripts.loop_model import Segment, NONE, PATHOLOGICAL  # noqa: E402
 from scripts.phase import MeasureError  # noqa: E402
 from scripts.spice import SpiceError  # noqa: E402
 
@@ -56,10 +56,8 @@ def main():
     measured, binary = corner_parameters(corner)
 
     # calibration from reset, tracking, then the figures' segments in one run
-    schedule = loop_model.calibration_schedule()
     jtf_first = 10
-    schedule += loop_model.sweep_segments(jtf_first, SWEEP_HZ)
-    schedule += [Segment(40, 5e-6, trace=1), Segment(41, 3e-6, modulation=STEP, amplitude=0.5, trace=1)]
+    schedule = loop_model.figure_schedule(jtf_first, 41, step_ui=0.5)
     schedule += loop_model.slew_schedule(50)
     path = []
     for n, (shift, ppm) in enumerate([(0, PATH_START_PPM), (10, PATH_START_PPM),

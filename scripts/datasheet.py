@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -22,6 +23,8 @@ PERIOD = 2 * UI
 # what each bench simulates
 SOURCES = {
     "model": "model",
+    "model_moved": "model",
+    "vco_ring": "extracted VCO",
     "loop": "transistors, extracted VCO",
     "slew": "transistors, extracted VCO, and the model",
     "vco_tune": "extracted VCO",
@@ -79,11 +82,11 @@ def fail(text):
     sys.exit(f"datasheet: {text}")
 
 
-def rows():
-    """Every row of the configuration and its included limits, in file order."""
-    config = tomllib.loads((ROOT / "signoff" / "retimer.toml").read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    return [(row, True) for row in limits["spec"]] + [(row, False) for row in config.get("spec", [])]
+def rows(config):
+    """Every row of a configuration and of its included limits, locked rows first, in file order."""
+    config = tomllib.loads((ROOT / config).read_text())
+    locked = tomllib.loads((ROOT / config["include"]).read_text())["spec"] if "include" in config else []
+    return [(row, True) for row in locked] + [(row, False) for row in config.get("spec", [])]
 
 
 def values(run):
@@ -93,15 +96,44 @@ def values(run):
     table = {}
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            # "tt_1v80_27", "tt_1v80_27 sample 3" or "tt_1v80_27, 3sigma of 30 samples"
+            corner = re.split(r"[\s,]+", record["where"])[0]
+            if corner not in CORNERS:
+                fail(f"{path}: row {record['row']} names no known corner in {record['where']!r}")
             table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     return table
 
 
 def statuses(run):
-    report = json.loads((run / "report.json").read_text())
-    items = report["checks"]["spec"]["items"]
-    return {item["name"]: item["status"] for item in items}, report["verdict"]
+    """Each binding row's state as the sign-off judged it, and the verdict."""
+    path = run / "report.json"
+    if not path.exists():
+        fail(f"{path} is missing: run `make corners` (signoff run) first")
+    report = json.loads(path.read_text())
+    states = {}
+    for item in report["checks"]["spec"]["items"]:
+        if item["status"] == "pass":
+            states[item["name"]] = "met"
+        elif item["status"] == "error":
+            states[item["name"]] = "not measured" + ", pending" * ("pending" in item)
+        else:
+            states[item["name"]] = "missed" + ", pending" * ("pending" in item)
+    return states, report["verdict"]
+
+
+def table_states(run):
+    """State of every row in the run's own table, by the row's description; stretch rows are judged
+    there only, as they gate nothing."""
+    path = run / "spec" / "table.md"
+    if not path.exists():
+        fail(f"{path} is missing")
+    states = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+        if len(cells) != 8:
+            fail(f"{path}: unparsed line {line!r}")
+        states[cells[0]] = cells[7]
+    return states
 
 
 def limit_text(row):
@@ -121,17 +153,22 @@ def cell(numbers):
     return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)"
 
 
-def results_table(run):
+def results_table(config, run):
     table = values(run)
     status, verdict = statuses(run)
+    judged = table_states(run)
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | run | state |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
-    for row, locked in rows():
+    for row, locked in rows(config):
         bench = row["figure"].split(".")[0]
         measured = table.get(row["name"], {})
-        state = status.get(row["name"], "not run")
         if row.get("stretch"):
-            state += " (stretch)"
+            about = row.get("about") or row["name"]
+            if about not in judged:
+                fail(f"stretch row {row['name']} is not in the run's table")
+            state = judged[about]
+        else:
+            state = status.get(row["name"], "not run")
         name = row["about"].split(":")[-1].strip()
         label = f"{name} (`{row['figure']}`{', locked' if locked else ''})"
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cell(measured.get(c, [])) for c in CORNERS)
@@ -239,11 +276,13 @@ def plot_phase(run, png):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "retimer"))
+    parser.add_argument("--vco-run", default=str(ROOT / "build" / "signoff" / "vco"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
-    run, out = Path(args.run), Path(args.out)
+    run, vco_run, out = Path(args.run), Path(args.vco_run), Path(args.out)
 
-    table, verdict = results_table(run)
+    table, verdict = results_table("signoff/retimer.toml", run)
+    vco_table, vco_verdict = results_table("signoff/vco.toml", vco_run)
     plots = {"datasheet_jtf.png": plot_jtf, "datasheet_step.png": plot_step, "datasheet_vco.png": plot_vco,
              "datasheet_phase.png": plot_phase}
     for name, draw in plots.items():
@@ -274,6 +313,11 @@ noiseless transients. Where a figure is missing, the row did not run or failed t
 state column says which.
 
 {table}
+
+The drawn VCO core alone, from its own configuration (DRC, LVS, extraction and the bench below;
+the run's verdict was {vco_verdict}):
+
+{vco_table}
 
 ## Curves
 

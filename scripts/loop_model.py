@@ -225,11 +225,20 @@ RESTING_S = 5e-6
 
 
 SWEEP_HZ = [0.1e6, 0.2e6, 0.4e6, 0.6e6, 0.8e6, 1.0e6, 1.2e6, 1.4e6, 1.6e6, 1.8e6, 2.0e6, 2.4e6, 3.0e6, 4.0e6]
+JTF_AMPLITUDE_PP = 0.2
+
+
+def sweep_hz(amplitude_pp=JTF_AMPLITUDE_PP):
+    """The jitter-transfer grid for an input amplitude (UI p-p). A slew-limited loop's corner moves
+    as one over the amplitude, so the grid moves with it; at 0.2 UI p-p it is SWEEP_HZ itself."""
+    if not amplitude_pp > 0:
+        raise ModelError(f"input jitter amplitude {amplitude_pp} UI p-p is not positive")
+    return [freq * JTF_AMPLITUDE_PP / amplitude_pp for freq in SWEEP_HZ]
 SETTLE_PERIODS = 3
 FIT_PERIODS = 12
 
 
-def sweep_segments(first_id, frequencies, amplitude_ui=0.1, trace_every=2):
+def sweep_segments(first_id, frequencies, amplitude_ui=JTF_AMPLITUDE_PP / 2, trace_every=2):
     segments = []
     for n, freq in enumerate(frequencies):
         periods = SETTLE_PERIODS + FIT_PERIODS
@@ -267,6 +276,14 @@ def settling(trace, segment_id, step_ui, tolerance=0.05):
     moved = rows[-1, 2] - before[-1, 2]
     direction = 1 if moved * step_ui > 0 else -1
     return settle, direction
+
+
+def figure_schedule(jtf_first, step_first, step_ui=0.5):
+    """Calibration, tracking, the jitter-transfer sweep at 0.2 UI p-p, then a phase step after a
+    rest: the model bench's figures and make step share this history."""
+    schedule = calibration_schedule() + sweep_segments(jtf_first, SWEEP_HZ)
+    return schedule + [Segment(step_first - 1, RESTING_S, trace=1),
+                       Segment(step_first, STEP_SEGMENT_S, modulation=STEP, amplitude=step_ui, trace=1)]
 
 
 def calibration_schedule():

@@ -14,17 +14,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import loop_model, transfer  # noqa: E402
-from scripts.loop_model import Segment, STEP  # noqa: E402
 from scripts.phase import MeasureError  # noqa: E402
 
-SWEEP_HZ = [0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.7e6, 0.8e6, 0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.4e6, 1.5e6,
-            1.6e6, 1.7e6, 1.8e6, 2.0e6, 2.2e6, 2.5e6, 3.0e6, 4.0e6, 6.0e6]
-STEP_REST_S = 5e-6
-STEP_RUN_S = 4e-6
 
 
 def model_files(folder):
-    folder = Path(folder)
+    # The model runs in its own folder, so every path handed to it must be absolute.
+    folder = Path(folder).resolve()
     binary = folder / "obj" / "Vloop_model"
     parameters = folder / "params.txt"
     for path in (binary, parameters):
@@ -35,18 +31,18 @@ def model_files(folder):
 
 def jitter_transfer(folder, amplitude_pp):
     folder, binary, parameters = model_files(folder)
+    frequencies = loop_model.sweep_hz(amplitude_pp)
     first = 10
     schedule = loop_model.calibration_schedule()
-    schedule += loop_model.sweep_segments(first, SWEEP_HZ, amplitude_ui=amplitude_pp / 2)
+    schedule += loop_model.sweep_segments(first, frequencies, amplitude_ui=amplitude_pp / 2)
     loop_model.run(binary, folder, "sweep_jtf", schedule, parameters, trace=True)
     trace = loop_model.read_trace(folder / "sweep_jtf.trace")
-    return loop_model.transfer_curve(trace, first, SWEEP_HZ)
+    return frequencies, *loop_model.transfer_curve(trace, first, frequencies)
 
 
 def step_recovery(folder, step_ui):
     folder, binary, parameters = model_files(folder)
-    schedule = loop_model.calibration_schedule()
-    schedule += [Segment(40, STEP_REST_S, trace=1), Segment(41, STEP_RUN_S, modulation=STEP, amplitude=step_ui, trace=1)]
+    schedule = loop_model.figure_schedule(10, 41, step_ui)
     loop_model.run(binary, folder, "sweep_step", schedule, parameters, trace=True)
     trace = loop_model.read_trace(folder / "sweep_step.trace")
     settle, direction = loop_model.settling(trace, 41, step_ui)
@@ -95,6 +91,8 @@ def main(argv=None):
     parser.add_argument("--csv")
     parser.add_argument("--png")
     args = parser.parse_args(argv)
+    # A model bench's run folder is spec/model/CORNER.
+    print(f"corner = {Path(args.folder).resolve().name}")
 
     if args.what == "cal":
         steps = calibration_steps(args.folder)
@@ -107,18 +105,18 @@ def main(argv=None):
         print(f"trim = {trim}")
         print(f"vint = {float(vint):.5f}")
     elif args.what == "jtf":
-        gains, gains_pp = jitter_transfer(args.folder, args.amp)
+        frequencies, gains, gains_pp = jitter_transfer(args.folder, args.amp)
         print(f"amplitude_ui_pp = {args.amp:g}")
-        print(f"f3db_mhz = {transfer.corner(SWEEP_HZ, gains) / 1e6:.4f}")
-        print(f"f3db_pp_mhz = {transfer.corner(SWEEP_HZ, gains_pp) / 1e6:.4f}")
+        print(f"f3db_mhz = {transfer.corner(frequencies, gains) / 1e6:.4f}")
+        print(f"f3db_pp_mhz = {transfer.corner(frequencies, gains_pp) / 1e6:.4f}")
         print(f"peaking_db = {transfer.peaking_db(gains):.4f}")
         if args.csv:
-            rows = np.column_stack([np.array(SWEEP_HZ) / 1e6, 20 * np.log10(gains), 20 * np.log10(gains_pp)])
+            rows = np.column_stack([np.array(frequencies) / 1e6, 20 * np.log10(gains), 20 * np.log10(gains_pp)])
             np.savetxt(args.csv, rows, fmt="%.4f", header="freq_mhz gain_db gain_pp_db", comments="")
         if args.png:
             def draw(axes):
-                axes.semilogx(np.array(SWEEP_HZ) / 1e6, 20 * np.log10(gains), "o-", label="fundamental")
-                axes.semilogx(np.array(SWEEP_HZ) / 1e6, 20 * np.log10(gains_pp), "s--", label="peak-to-peak")
+                axes.semilogx(np.array(frequencies) / 1e6, 20 * np.log10(gains), "o-", label="fundamental")
+                axes.semilogx(np.array(frequencies) / 1e6, 20 * np.log10(gains_pp), "s--", label="peak-to-peak")
                 axes.axhline(-3.01, color="grey", lw=0.8)
                 axes.set_xlabel("modulation frequency (MHz)")
                 axes.set_ylabel("jitter transfer (dB)")
