@@ -425,3 +425,39 @@ was an earlier version whose VCO curve deck stopped with "timestep too small" at
 script, run alone on the same bench, then stopped in the detector's latency: the first of its two
 runs, 8 ns long, fits the edge clocks from 4 ns on, and on the ring at -40 C ck270 crossed only twice
 in that span, where the fit needs three. The clock run is now 12 ns, which leaves six edges a lane.
+
+## Whole-circuit maximum step
+
+The locked runs of `loop` and `slew` take a 5 ps maximum step, which binds on nearly every point, and
+the two benches hold most of CI's CPU time. We compared 10 ps against 5 ps at tt_1v80_27 with
+`signoff sim` at the same commit, with the same start codes and lock phase (the open-loop runs before
+the locked one kept 5 ps). The locked run took 952 s against 1407 s, and the figures moved far beyond
+any tolerance. `loop.dj_ui` read 0.0551 against 0.0143 UI and `loop.eye_ui` 0.796 against 0.842, with
+0 errors in both. In `slew` the rising ramp ran at about 0.8 MUI/s and the falling one at about
+0.2 MUI/s, so the falling phase never crossed the fit window and the bench stopped. At 5 ps the ramps
+read 0.583 and 0.544 MUI/s (0.5635 mean). The detector's decisions and the pump's one-cycle pulses
+are not resolved at 10 ps, so the step stays at 5 ps. A run at 2.5 ps, to show that 5 ps itself has
+converged, has not been made.
+
+## Customer's model commands as written
+
+In a clean clone `make cal CORNER=ss_1v62_m40` stopped after the model bench, because `signoff sim`
+exits non-zero when any row of the bench misses (`model_pathological_line`), so the calibration's
+steps were never printed. `make jtf` and `make step` then stopped on the model binary's relative path,
+because the model runs in its own folder. `make jtf` also swept its own frequency grid and read
+another 3 dB point than the bench (1.406 against 1.425 MHz at ss_1v62_m40), `make step` had another
+history before the step than the bench, and a bare `make jtf` after `make cal` recalibrated at
+tt_1v80_27. `make cal` now prints the calibration whenever the bench's log holds a finished one, and
+records its corner. `make jtf` and `make step` take that corner when none is given, print it, and
+run the bench's own schedule (the grid scaled by 0.2 UI over the amplitude, the step after the same
+sweep). At tt_1v80_27 they read 1.4359 MHz and 0.7512 µs, the model bench's own figures. CI runs
+the four commands at ss_1v62_m40.
+
+## Datasheet states
+
+The first datasheet generator labelled both stretch rows "not run", because the sign-off judges
+stretch rows in its table and notes and gives them no item. It left the StrongARM offset row empty,
+because a row with a statistic is written as "tt_1v80_27, 3sigma of 30 samples" and the corner was
+read with its comma. It called `model_moved` a schematic run. The generator now takes stretch states
+from the run's own table, reads the corner up to the first space or comma and fails on any other
+place, and names `model_moved` a model run.
