@@ -234,6 +234,8 @@ def sweep_hz(amplitude_pp=JTF_AMPLITUDE_PP):
     if not amplitude_pp > 0:
         raise ModelError(f"input jitter amplitude {amplitude_pp} UI p-p is not positive")
     return [freq * JTF_AMPLITUDE_PP / amplitude_pp for freq in SWEEP_HZ]
+
+
 SETTLE_PERIODS = 3
 FIT_PERIODS = 12
 

@@ -17,7 +17,6 @@ from scripts import loop_model, transfer  # noqa: E402
 from scripts.phase import MeasureError  # noqa: E402
 
 
-
 def model_files(folder):
     # The model runs in its own folder, so every path handed to it must be absolute.
     folder = Path(folder).resolve()
