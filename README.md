@@ -34,108 +34,40 @@ calibration codes (band, trim, pd_en, force_up, force_dn, int_hold, vmid_en) as 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone on this machine at commit 092e2a3
-(`signoff run signoff/retimer.toml`, then `signoff run signoff/vco.toml`); the commit after it changed
-only documents. The VCO is its extracted layout
-(capacitance only) in every bench that holds it, the whole-circuit `loop` and `slew` included. Every
-other block is its schematic, with junction areas and estimated wire loads. The real-number model is
-not built yet, so no figure comes from the model. The run ends in SIGNOFF OPEN for the re-timer, with
-every item that failed in `signoff/pending`, and in SIGNOFF PASS for the drawn VCO.
+Every row of the specification and of the project, with its figure at each corner, its state and
+what was simulated, is in the [datasheet](doc/datasheet.md), which `make datasheet` writes from a
+sign-off run. The datasheet committed here comes from the clean-clone run of `.ci/run` at commit
+8f6b31a (the commits after it change documents, tests of scripts and the datasheet generator). That
+run ended in SIGNOFF OPEN for the re-timer, with one item open (`model_pathological_line`, on the
+pending list), and in SIGNOFF PASS for the drawn VCO. All three planted faults of the re-timer and
+the layout fault of the VCO were caught.
 
-Locked rows of the specification:
-
-| row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
-|---|---|---|---|---|---|
-| VCO control voltage at 742.5 MHz, selected band (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.841 | 0.778 | 0.773 | 0.930 |
-| same band after the temperature moves (`vco_tune.vctrl_moved_v`) | 0.5 to 1.2 V | 0.849 (to -40 °C), 0.860 (to 85 °C) | 0.673 | 0.886 | 0.874 |
-| VCO start-up (`vco_start.start_ns`, latched state and supply ramp) | at most 100 ns | 2.2, 10.3 | 1.5, 10.4 | 2.5, 10.7 | 3.2, 10.3 |
-| charge-pump up/down mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.20 | 1.44 | 1.07 | 1.05 |
-| replica amplifier phase margin (`cp_amp_ac.pm_deg`) | at least 60° | 80.7 | 81.7 | 81.7 | 79.2 |
-| locked phase slew (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.543 | 0.541 | 0.549 | 0.531 |
-| sampling errors (`loop.errors`) | 0 | 0 | 0 | 0 | 0 |
-| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.015 | (0.020) | (0.021) | (0.013) |
-| supply current while locked (`loop.idd_ma`) | at most 6 mA | 2.71 | (2.38) | (2.45) | (3.27) |
-| slew agreement, model against transistors | at most 15 % | not measured: the model is not built yet | | | |
-| jitter-transfer 3 dB point and step settling (model) | 1.1 to 1.8 MHz, 1.5 µs | not measured: the model is not built yet | | | |
-| calibration logic rows | | not measured: the calibration logic is not built yet | | | |
-
-Figures in parentheses are printed at corners where the specification sets no limit. The locked slew
-is met at all four corners, and so is the stretch row for slew within 10 % of 0.5 MUI/s (0.531 to
-0.549). The two ramps now differ by 0.014 to 0.051 MUI/s; before the start check fitted all its
-clock edges they differed by a factor of two (see the design notes, "Locked slew with the drawn VCO").
-
-Rows of the project's own:
+The VCO is its extracted layout (capacitance only) in every bench that holds it, `loop` and `slew`
+included. Every other block is its schematic, with junction areas and estimated wire loads. Model
+figures come from the real-number model with parameters measured by transistor benches at the same
+corner. The main figures of that run:
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| control voltage at the selected band (`vco_tune.vctrl_cal_v`), extracted VCO | 0.6 to 1.1 V | 0.841 | 0.778 | 0.773 | 0.930 |
-| the same after the temperature move (`vco_tune.vctrl_moved_v`) | 0.6 to 1.1 V | 0.849, 0.860 | 0.673 | 0.886 | 0.874 |
-| band step around the selected band (`vco_tune.band_step_pct`) | at most 6 % | 3.94 | 2.24 | 2.25 | 4.59 |
-| V-to-I gain at 0.45 and 1.25 V against the preset (`vco_vtoi.vtoi_spread_pct`) | at most 25 % | 7.7 | 8.7 | 4.2 | 11.8 |
-| VCO start-up, worst of 30 mismatch samples (`vco_start.start_ns`) | at most 100 ns | 10.6 | 10.7 | 10.9 | 10.4 |
-| band DAC step error against its mean step, worst of 30 mismatch samples (`vco_band_dac.dnl_max`) | at most 0.5 LSB | 0.24 | 0.28 | 0.25 | 0.22 |
-| pump-step slew after the temperature move (`slew_moved.slew_moved_muis`) | 0.40 to 0.62 MUI/s | 0.497, 0.487 | 0.545 | 0.454 | 0.513 |
-| integral slope at the VCO, at the corner and after the move (`slew_moved.integral_slope_hz_s`) | at most 1e11 Hz/s | 4.6e10 | 3.7e10 | 3.4e10 | 6.3e10 |
-| net charge error per integral event (`cp_pulse.error_pct`) | at most 5 % | 0.56 | 1.30 | 2.13 | 1.28 |
-| replica amplifier follow error at 0.5, 0.85, 1.2 V (`cp_amp_ac.follow_mv`) | at most 0.5 mV | 0.13, 0.03, 0.14 | 0.14, 0.04, 0.18 | 0.18, 0.06, 0.32 | 0.12, 0.004, 0.16 |
-| phase margin of the integral dump buffer (`cp_amp_ac.pm_dump_deg`) | at least 60° | 80.2 | 81.2 | 81.2 | 78.6 |
-| leakage into vint with every path off (`lf_hold.leak_pa`) | at most 10 pA | 0.14 | 0.01 | 1.75 | 1.94 |
-| StrongARM offset, 3 sigma of 30 samples (`strongarm_offset.offset_mv`) | within ±25 mV | -16.2, +14.3 | -16.2, +14.2 | -17.0, +15.3 | -15.9, +14.0 |
-| StrongARM, 20 mV beyond 3 sigma resolved (`strongarm.resolve_ps`), nominal and worst of 30 samples | at most 673 ps | 304, 313 | 386, 398 | 420, 435 | 260, 267 |
-| StrongARM kickback (`strongarm.kickback_mv`) | at most 10 mV | 6.6 | 5.5 | 5.7 | 7.5 |
-| integral enable period (`div8.int_en_cycles`) | 20.5 to 21.5 cycles | 21.0 | 21.0 | 21.0 | 21.0 |
-| divide ratio at twice the VCO rate (`div8.ratio_fast`) | 7.9 to 8.1 | 8.000 | 8.000 | 8.000 | 8.000 |
-| VCO alone, lowest band at vctrl = 0 V (`vco_ring.floor_mhz`, `vco.toml`) | at least 100 MHz | 203 | 255 | 265 | 148 |
-| VCO alone, highest band at the preset (`vco_ring.top_mhz`, `vco.toml`) | at most 1114 MHz | 944 | 770 | 800 | 981 |
+| jitter-transfer 3 dB point at 0.2 UI p-p, model (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.436 | 1.425 | 1.406 | 1.380 |
+| the same after the temperature move, band and trim kept (`model_moved.f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.460, 1.460 | 1.509 | 1.289 | 1.537 |
+| 0.5 UI step settled within 0.05 UI, model (`model.settle_us`) | at most 1.5 µs | 0.751 | 0.854 | 0.872 | 0.877 |
+| locked phase slew, transistors (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.564 | 0.513 | 0.519 | 0.557 |
+| slew, model against transistors (`slew.slew_error_pct`) | at most 15 % | 7.4 | 1.8 | 6.3 | 5.0 |
+| sampling errors, transistors (`loop.errors`) | 0 | 0 | 0 | 0 | 0 |
+| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.014 | | | |
+| supply current while locked (`loop.idd_ma`) | at most 6 mA | 2.71 | | | |
+| VCO control voltage at the selected band, extracted (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.841 | 0.778 | 0.773 | 0.930 |
+| charge-pump mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.20 | 1.44 | 1.07 | 1.06 |
+| slips on a pathological line from 100 ppm off, model (`model.path_slips`) | 0 | 4 | 4 | 8 | 0 |
 
-Figures the benches print beside the rows, from the same runs:
-
-| figure | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
-|---|---|---|---|---|
-| preset vint, `vmid` (V) | 0.857 | 0.763 | 0.778 | 0.952 |
-| band, trim | 7, 11 | 13, 24 | 11, 24 | 7, 6 |
-| VCO gain at the band (%/V) | 66.1 | 43.1 | 39.7 | 85.9 |
-| VCO gain at 0.5 and 1.2 V (%/V) | 104.6, 42.2 | 63.0, 24.4 | 57.7, 23.1 | 157.2, 59.7 |
-| drift with the band and vctrl kept, 85 °C against -40 °C (%) | -0.6 | 4.3 | 4.9 | -5.2 |
-| slew predicted from the forced pump step (MUI/s) | 0.498 | 0.495 | 0.504 | 0.490 |
-| start error of the block search on the whole core (ppm) | +13298 | +614 | +4999 | +27459 |
-| vint correction by secant steps (mV) | -20.29 | -1.43 | -12.59 | -32.22 |
-| start error after the correction, `start_ppm` | -3.28 | -2.48 | +1.21 | -2.93 |
-| rising and falling ramp (MUI/s) | 0.567, 0.518 | 0.555, 0.528 | 0.569, 0.528 | 0.582, 0.480 |
-| dout eye opening (UI) | 0.841 | 0.784 | 0.825 | 0.847 |
-| replica amplifier closed-loop output resistance at 0.5 to 1.2 V (Ω) | 2635 to 2843 | 2307 to 2477 | 3060 to 3260 | 2921 to 3120 |
-
-The block search runs on the VCO and clock buffer alone, so its start error on the whole core is
-large. The secant steps on the whole netlist take it within 20 ppm before the locked runs start.
-
-The tables above come from the run at commit 092e2a3, before the model and the calibration logic
-landed. The model's figures below come from the clean-clone run of `.ci/run` at commit 15b8db9
-(benches `model`, `model_moved` and `slew`). They are model figures, with parameters from transistor
-benches at the same corner and the extracted VCO. That run ended in SIGNOFF FAIL, because
-`model_moved` stopped at tt_1v80_27 (see the design notes, "Detector latency run too short at
--40 C"); every other item passed or was pending.
-
-| model figure | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
-|---|---|---|---|---|---|
-| 3 dB point at 0.2 UI p-p (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.380 | 1.431 | 1.389 | 1.353 |
-| the same from the peak-to-peak ratio (`model.f3db_pp_mhz`) | | 1.946 | 2.008 | 1.977 | 1.928 |
-| jitter peaking (`model.peaking_db`, stretch) | below 0.1 dB | 0.004 | 0.005 | 0.004 | 0.009 |
-| 0.5 UI step settled within 0.05 UI (`model.settle_us`) | at most 1.5 µs | 0.877 | 0.861 | 0.804 | 0.829 |
-| band, trim after calibration | | 7, 11 | 13, 22 | 11, 22 | 7, 7 |
-| calibration time (`model.cal_us`) | | 17 220 µs | 17 890 µs | 17 833 µs | 17 448 µs |
-| model slew of ±0.3 UI steps, in `slew` (`slew.model_slew_muis`) | | 0.502 | 0.529 | 0.541 | 0.534 |
-| transistor slew against it (`slew.slew_error_pct`) | at most 15 % | 8.1 | 3.2 | 4.0 | 4.2 |
-| slips on a pathological line from 100 ppm off (`model.path_slips`) | 0 | 4 | 4 | 6 | 0 |
-| late data locks (`model.late_locked`) | 1 | 1 | 1 | 1 | 1 |
-| 3 dB point after the temperature move (`model_moved.f3db_moved_mhz`) | 1.1 to 1.8 MHz | no value | 1.517 | 1.274 | 1.534 |
-| start error on the whole core at the model's vint (`slew.start_ppm_model`) | | +13 564 | +338 | +5 248 | +27 728 |
-| start error after the secant steps (`slew.start_ppm`) | within 20 ppm | +3.3 | +18.6 | -1.1 | +5.2 |
-
-The transistor slew in that run was 0.543, 0.512, 0.519 and 0.557 MUI/s, so the stretch row
-(0.45 to 0.55) is missed at ff_1v98_85.
-
-Rows that are not met yet, and the parts of the specification not built yet, are listed in
-`signoff/pending`, which CI prints.
+The pathological-line row is missed at three corners and stands in `signoff/pending` with its
+reason (see the design notes, "Pathological line from 100 ppm off"). The stretch row for slew
+within 10 % of 0.5 MUI/s is missed at tt_1v80_27 and ff_1v98_85 (0.564 and 0.557), and the stretch
+row for jitter peaking is met (0.008 dB at most). The calibration logic closes at 6.5 ns with
++0.125 ns of setup and +0.094 ns of hold slack at its slow and fast corners. Rows that are not met
+yet, and the parts of the specification not built yet, are listed in `signoff/pending`, which CI
+prints.
 
 ## VCO layout
 
@@ -180,7 +112,10 @@ make test                       # known-answer tests of the measurement scripts
 `.ci/run` installs what it uses, runs `make test`, draws the VCO, prints `signoff/pending`, and runs
 `signoff run` on every configuration in `signoff/`: `retimer.toml` for every block and the whole
 circuit, and `vco.toml` for the drawn VCO alone (DRC, LVS, extraction, one short bench and the planted
-layout fault). It fails on SIGNOFF FAIL.
+layout fault). The configurations and `make cal CORNER=ss_1v62_m40` run side by side, each into its
+own log under `build/`, which CI prints as each ends. CI then runs `make jtf AMP=0.2UI`,
+`make step STEP=0.5UI` and `make datasheet`. It fails on SIGNOFF FAIL or when one of the make
+commands fails.
 
 | target | what it does |
 |---|---|
@@ -188,9 +123,9 @@ layout fault). It fails on SIGNOFF FAIL.
 | `make slew CORNER=...` | `slew` bench at one corner |
 | `make corners` | `signoff run signoff/retimer.toml`, every bench at every corner |
 | `make test` | Python tests |
-| `make cal CORNER=...` | the `model` bench at one corner through `signoff sim`, then the calibration's steps and codes |
-| `make jtf AMP=0.2UI` | the model's jitter transfer swept at that amplitude (from the `make cal` folder); prints the 3 dB point and peaking, writes `build/model/CORNER/jtf.csv` and `.png` |
-| `make step STEP=0.5UI` | the model's recovery from that input phase step; prints the settling time and direction, writes `step.csv` and `.png` |
+| `make cal CORNER=...` | the `model` bench at one corner through `signoff sim`, then the calibration's steps and codes from its log; it fails only when the log holds no finished calibration, and it records the corner for `jtf` and `step` |
+| `make jtf AMP=0.2UI` | the model's jitter transfer at that amplitude, on the corner given or else the one that `make cal` ran last; the bench's grid, scaled by 0.2 UI over the amplitude; prints the corner, the 3 dB point and peaking, writes `build/model/CORNER/jtf.csv` and `.png` |
+| `make step STEP=0.5UI` | the model's recovery from that input phase step, after the same calibration and sweep as the bench; prints the corner, the settling time and direction, writes `step.csv` and `.png` |
 | `make vco-layout` | draws the VCO core into `build/layout/vco.gds` with Magic |
 | `make vco-lvs`, `make vco-pex` | DRC and LVS of the drawn VCO, and its extracted netlist in `build/extracted/vco.spice` |
 | `make vco-plot` | redraws `doc/vco_layout.png` from the GDS |
@@ -227,13 +162,19 @@ range cannot take back at the fast corner, and the model's 3 dB point leaves its
 ## How the whole-circuit runs start
 
 The `loop` and `slew` benches take band, trim and vint from the model's calibration at the same
-corner, after 40 µs of tracking on scrambled data, inside the same command bench. A 60 ns run of the whole core with the detector off then measures the start frequency from a line
-fitted through every clock edge after 12 ns (the data moves single edges by a few ps), and secant
+corner, after 40 µs of tracking on scrambled data, inside the same command bench. A 60 ns run of
+the whole core with the detector off then measures the start frequency from a line fitted
+through every clock edge after 12 ns (the data moves single edges by a few ps), and secant
 steps of vint bring it within 20 ppm. Short runs with the detector off then hold the input at four
 delays and bisect between them to find the delay at which the decisions change from up to down, so
 the locked run starts at the lock point. Both benches print the model's vint, the start error it gives on
 the whole core, the correction and the final start error. `slew` also runs the model's own ±0.3 UI
 steps and prints `slew_error_pct` against it.
+
+The model's VCO table is measured on the VCO and clock buffer with estimated loads, not inside the
+whole core, so at the model's vint the core runs fast: by +13 709, +379, +5 322 and +28 263 ppm at
+tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85 in the run at 8f6b31a. Two secant steps then
+brought every corner within 5.2 ppm. `loop` and `slew` make these runs each, with the same result.
 
 Every whole-circuit deck starts the ring from one snapshot of its running state, so the clock's phase
 at the start is the same in every deck. Static control inputs are driven through 2 kΩ from logic
@@ -243,35 +184,40 @@ each pin. Every output is loaded with 100 fF.
 
 ## CPU time
 
-Time of one run of each bench, read from the run folders of a clean-clone run with every core busy:
-`loop`, `slew` and `vco_band_dac` from the run above, the others from the run at commit 9d48604 (their
-benches and cells have not changed since, except the VCO's DAC units). Each run is one ngspice thread, so these are close to its CPU time; `slew` runs its two
-ramps in two threads. The `minutes` of each bench in `signoff/retimer.toml` is set above these.
+Wall time of one run of each bench, read from the run folders of the clean-clone run at commit
+8f6b31a, in which every core was busy throughout (the four corners of `loop` and `slew` alone run
+twelve ngspice threads on 8 cores). Each run is one ngspice thread, except that `slew` runs its two
+ramps in two threads, so these are close to CPU time and above a run on an idle machine. The
+`minutes` of each bench in `signoff/retimer.toml` is set above these.
 
 | bench | time of one run |
 |---|---|
-| `vco_tune` | 2.6 to 3.2 min a corner |
-| `vco_vtoi` | under 1 s |
-| `vco_start` | 47 to 51 s a corner; 23 to 32 s a sample, 30 samples a corner |
-| `vco_band_dac` | under 1 s a sample, 30 samples a corner |
-| `slew_moved` | 2.3 to 2.6 min a corner |
-| `cp_match` | 7 to 19 s a sample, 30 samples a corner |
-| `cp_amp_ac` | 4 to 5 s |
-| `cp_pulse` | 1.6 to 2.2 min |
-| `lf_hold` | 2 to 4 s |
-| `strongarm` | 2 to 3 s; 1.4 to 2.8 s a sample |
-| `strongarm_offset` | 2.1 to 3.5 s a sample |
-| `div8` | 45 to 50 s |
-| `loop` | 39 to 46 min a corner |
-| `slew` | 46 to 49 min a corner, in two threads |
-| `vco_ring` (`vco.toml`) | under 40 s for the four corners |
-| `cal_flow` | 3.8 min of wall time and 5.7 min of CPU time in two threads, once (`signoff sim`, outside the clean-clone run, after the FSM was pipelined) |
+| `loop` | 50 to 57 min a corner |
+| `slew` | 57 to 60 min a corner, in two threads |
+| `model` | 4.3 to 4.8 min a corner |
+| `model_moved` | 5.9 to 8.4 min a corner |
+| `vco_tune` | 4.1 to 4.7 min a corner |
+| `slew_moved` | 2.6 to 3.1 min a corner |
+| `cp_pulse` | 1.6 to 2.1 min a corner |
+| `div8` | 49 to 55 s a corner |
+| `vco_start` | 24 to 86 s a run, 30 samples and the nominal run a corner |
+| `cp_match` | 7 to 27 s a sample, 30 samples a corner |
+| `strongarm`, `strongarm_offset` | 1.4 to 4.2 s a run, 30 samples a corner |
+| `vco_band_dac` | under 2 s a sample, 30 samples a corner |
+| `cp_amp_ac`, `lf_hold`, `vco_vtoi` | under 11 s a corner |
+| `cal_flow` | 7.7 min, once |
+| `cal_bench`, `cal_reset` | 34 s and under 1 s, once |
 
-One whole run of `.ci/run` (tests, the VCO drawing, then both configurations with their planted
-faults) took 65.3 min of wall time on 8 cores in a clean clone with an empty HOME, above the aim of
-60 min. The work is CPU-bound: the four corners of `loop` and `slew` run twelve ngspice threads at
-once, and the same benches ran about a third slower in one run than in the one before it (59.2 min,
-at commit f62d44c).
+The runs add up to about 640 minutes, of which `loop` and `slew` take 446. About 15 minutes of each
+of their runs go to the parameter measurement, the model's calibration, three start checks and six
+lock-scan runs, and the rest to the locked transients with a 5 ps maximum step. A 10 ps step was
+tried and moves the figures far too much (see the design notes, "Whole-circuit maximum step"). The
+planted faults then rerun `cp_match`, `model` and `cal_bench`, in 9.7 minutes.
+
+The whole `.ci/run` at 8f6b31a (tests, the VCO drawing, both configurations and `make cal` side by
+side, then `make jtf`, `make step` and `make datasheet`) took 90.0 minutes of wall time on 8 cores
+in a clean clone with an empty HOME. That is above the aim of 75 minutes, and within CI's limit of
+120. The run is CPU-bound, and the way down is fewer whole-circuit runs before the locked ones.
 
 ## Documents
 
