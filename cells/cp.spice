@@ -160,11 +160,18 @@ xmcnd vcna vcna cn_r vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=
 xrcn cn_r vss vss sky130_fd_pr__res_high_po w=0.35 l=86
 .ends cp_amp_bias
 
-.subckt cp vdd vss ibias ibias_vco up_a dn_a up_b dn_b int_en pd_en force_up force_dn int_hold trim0 trim1 trim2 trim3 trim4 vctrl vint vref
-
+* Bias master and the VCO's copy
+* The VCO's table for the model is measured through this cell, since the copy's drain sits at the
+* VCO's bias pin and not at the master's gate, and the current differs from 10 uA by a few per cent.
+.subckt cp_bias vss ibias ibias_vco
 * bias master, 20 uA; every copy runs at its 0.25 uA/um at l=4
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmvco ibias_vco ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA to the VCO
+.ends cp_bias
+
+.subckt cp vdd vss ibias ibias_vco up_a dn_a up_b dn_b int_en pd_en force_up force_dn int_hold trim0 trim1 trim2 trim3 trim4 vctrl vint vref
+
+xbias vss ibias ibias_vco cp_bias
 
 * DAC master, 4 uA into sixteen units
 * A unit of w=1 carries about a third less than its share of the w=80 master, so the DAC

@@ -382,7 +382,9 @@ def check_grid(data, grid, name):
 # VCO
 
 def vco_circuit(vdd, vctrl, band, loads):
-    lines = [f"vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}", "ibias_src ibias 0 10u"]
+    # bias as in the core: the bench's 20 uA into the pump's master, and its copy into the VCO
+    lines = [f"vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}", "ibias_src vdd ibias_in 20u",
+             "xbias 0 ibias_in ibias cp_bias"]
     lines += [f"vb{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
     lines += ["xvco vdd 0 vctrl ibias band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 vco",
               "xbuf vdd 0 p1 n1 p2 n2 p3 n3 p4 n4 ck0 ck90 ck180 ck270 clk_buf"]

@@ -171,10 +171,13 @@ the locked run starts at the lock point. Both benches print the model's vint, th
 the whole core, the correction and the final start error. `slew` also runs the model's own ±0.3 UI
 steps and prints `slew_error_pct` against it.
 
-The model's VCO table is measured on the VCO and clock buffer with estimated loads, not inside the
-whole core, so at the model's vint the core runs fast: by +13 709, +379, +5 322 and +28 263 ppm at
-tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85 in the run at 8f6b31a. Two secant steps then
-brought every corner within 5.2 ppm. `loop` and `slew` make these runs each, with the same result.
+The model's VCO table is measured on the VCO and clock buffer with the latches' loads estimated and
+the core's own bias cell (`cp_bias`), so it runs within about 25 ppm of the whole core (scratch runs
+in the design notes). Before that cell was in the table, the ideal 10 µA of the block benches left
+the core fast at the model's vint by +13 709, +379, +5 322 and +28 263 ppm at tt_1v80_27,
+ss_1v62_m40, ss_1v62_85 and ff_1v98_85 (run at 8f6b31a), and two secant steps were needed. The
+rows `loop_start_model` and `slew_start_model` hold the first start error within ±1000 ppm.
+`loop` and `slew` make these runs each, with the same result.
 
 Every whole-circuit deck starts the ring from one snapshot of its running state, so the clock's phase
 at the start is the same in every deck. Static control inputs are driven through 2 kΩ from logic

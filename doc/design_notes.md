@@ -364,17 +364,29 @@ before the two ran together.
 
 ## Model's VCO table against the whole core
 
-The plan measures the model's VCO table inside `retimer_core` with the detector off, so that the
-loads are the real ones. A run of the whole core costs about 1.3 s of CPU a nanosecond against
-0.23 s for the VCO with its clock buffer, and the table needs some 30 points of 15 ns at every
-corner in three benches, so the table is taken on the VCO and clock buffer with the latches' loads
-estimated (55, 25, 35 and 25 fF). In the clean-clone CI run at the commit that added
-scripts/params.py, the whole core at tt_1v80_27 ran 13 564 ppm faster than the model predicted at the
-model's vint (its first start check), about what the block searches had shown before (+13 298 ppm).
-The start check and secant steps take this out before every locked run, and both benches print it.
-The model's dynamics depend on the gain and the pump step, not on this offset, but the handover is
-not within the 20 ppm that the plan asks of the model alone. Scaling the table by one whole-core
-point at the model's band is the next step.
+The model's VCO table was measured on the VCO and clock buffer with the latches' loads estimated
+(55, 25, 35 and 25 fF) and an ideal 10 µA bias. At the model's vint the whole core then ran fast by
++13 709, +379, +5 322 and +28 263 ppm at tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85 (first
+start checks of `loop` in the clean-clone run at 8f6b31a), which at tt and ff moved the preset's
+nearest band from 7 to 6, and two secant steps were needed before every locked run. Measuring the
+table in the core costs about 1.3 s of CPU a nanosecond against 0.23 s, for some 46 points of 15 ns
+in three benches at every corner, so the cause was looked for first.
+
+It is the bias, not the loads. Scratch runs on the netlists of the clean-clone run at 72cdbc2 (30 ns,
+detector off, static data, band and vint of the model's calibration there) put an ammeter in the
+core's VCO bias: the pump's 40/4 copy of its 80/4 master delivers 10.26, 10.02, 10.14 and 10.43 µA at
+the four corners, since its drain sits at the VCO's bias pin and not at the master's gate voltage. The
+VCO and clock buffer alone at the core's mean vctrl ran 13 708 ppm fast at tt with 10.26 µA, against
+1 ppm with 10 µA, and the core ran 13 742 ppm fast. The master and its VCO copy are now a cell of
+their own, `cp_bias`, inside `cp`, and the table's circuit takes its bias through that cell from the
+bench's 20 µA. Against the whole core at the same vctrl, the table's circuit then reads -25 to +21 ppm
+on bands 0, the selected band and 15 at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and +2 ppm on the
+selected band at ss_1v62_85 (the same scratch runs, extracted VCO). The estimated latch loads therefore
+cost less than 30 ppm. The rows `loop_start_model` and `slew_start_model` hold the whole core's
+first start error at the model's codes within ±1000 ppm at every corner.
+
+The VCO block benches (`vco_tune`, `vco_start`, `vco_vtoi`, `vco_band_dac`) still bias the VCO
+with an ideal 10 µA, which is the VCO's own specification; in the core it runs 0.2 to 4.3 % more.
 
 ## VCO tables from a band staircase
 

@@ -40,7 +40,8 @@ same vint, which makes the direct Newton iteration converge, and the result does
 The leakage deck lowers gmin to 1e-15 S, as `lf_hold` does. If C at vint is more than 20 % away
 from the 200 pF of the four MIM capacitors, or the amplifier does not follow, the run fails.
 
-The VCO is the extracted cell with `clk_buf` and the clock loads of `vco_tune`. Every point is its
+The VCO is the extracted cell with `clk_buf` and the clock loads of `vco_tune`, biased as in the core:
+20 µA into the pump's bias master (`cp_bias`), whose copy feeds the VCO. Every point is its
 own transient from its own operating point, run one after another in one ngspice process per table,
 each as long as the period of the point before it asks for. The ring starts up to 6 % fast and the
 error dies away over about 10 ns, so the frequency comes from two periods after both 7 periods and
