@@ -8,11 +8,15 @@ SEED = 292
 
 
 def scramble(data, state=0x1FF):
-    """Self-synchronising x^9 + x^4 + 1 scrambler."""
+    """Self-synchronising x^9 + x^4 + 1 scrambler, bits in the order sent.
+
+    The output bit is the input XOR the outputs 5 and 9 bits earlier. Sent LSB first, this is the
+    order in which the check field's words give their pathological patterns; the outputs 4 and 9 bits
+    earlier, the time-reversed reading of the polynomial, give them only when sent MSB first."""
     history = [(state >> n) & 1 for n in range(9)]
     out = np.empty(len(data), dtype=np.uint8)
     for n, bit in enumerate(data):
-        value = int(bit) ^ history[3] ^ history[8]
+        value = int(bit) ^ history[4] ^ history[8]
         out[n] = value
         history = [value] + history[:8]
     return out

@@ -12,11 +12,11 @@ def test_scrambler_makes_prbs9_from_zeros():
 
 
 def test_scrambler_taps_follow_x9_x4_1():
-    # One 1 into an all-zero scrambler echoes 4 and 9 bits later.
+    # One 1 into an all-zero scrambler echoes 5 and 9 bits later.
     data = np.zeros(12, dtype=np.uint8)
     data[0] = 1
     out = pattern.scramble(data, state=0)
-    assert list(np.nonzero(out)[0][:3]) == [0, 4, 8]
+    assert list(np.nonzero(out)[0][:4]) == [0, 5, 9, 10]
 
 
 def test_nrzi_toggles_on_ones():
