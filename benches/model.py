@@ -1,5 +1,5 @@
 """Real-number model at one corner: parameters from block benches, calibration by the FSM's RTL,
-then jitter transfer, step recovery, slew, a pathological line and late data; with the argument
+then jitter transfer, step recovery, slew, pathological lines and late data; with the argument
 `moved`, the jitter transfer after the temperature moves with band and trim kept."""
 
 import json
@@ -10,17 +10,31 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scripts import loop_model, params, slew, transfer  # noqa: E402
-from scripts.loop_model import Segment, NONE, PATHOLOGICAL  # noqa: E402
+from scripts import loop_model, params, pattern, slew, transfer  # noqa: E402
+from scripts.loop_model import Segment, NONE, PATHOLOGICAL, LINES, TRACK_S  # noqa: E402
 from scripts.phase import MeasureError  # noqa: E402
 from scripts.spice import SpiceError  # noqa: E402
 
 SWEEP_HZ = loop_model.SWEEP_HZ
 MOVED_SWEEP_HZ = [0.8e6, 1.0e6, 1.2e6, 1.4e6, 1.6e6, 1.8e6, 2.0e6, 2.4e6]
-LINE_BITS = 2200 * 20
-PATH_START_PPM = 100
-LATE_HOLD_S = 2.0
+LINE_S = pattern.LINE_BITS * pattern.UI
 MOVE_S = 2e-3
+
+# pathological lines: R11's full line, in service, and acquisition after a gap
+PATH_START_PPM = 100
+PATH_DECISIONS = (0, 20)
+SERVICE_PPM = 60
+ACQUIRE_PPM = 480
+GAP_S = 10e-6
+
+# late data: beyond the watch, inside it, and a long hold's leakage
+LATE_KICK_PPM = 600
+LATE_KICK_S = 3e-3
+LATE_ARRIVAL_PPM = 450
+LATE_ARRIVAL_S = 1e-3
+LATE_HOLD_S = 2.0
+LATE_LEAK_S = 6e-3
+ARRIVAL_S = 20e-6
 
 
 class Corner:
@@ -50,32 +64,86 @@ def corner_parameters(corner):
     return measured, loop_model.build(corner.folder)
 
 
+def full_lines():
+    """R11: a full pathological line without blanking straight after tracking, 100 ppm off at both
+    signs, with the line's first decision meeting the integral enable or only its 21st."""
+    schedule, lines = [], []
+    for n, (ppm, decision) in enumerate((ppm, decision) for ppm in (PATH_START_PPM, -PATH_START_PPM)
+                                        for decision in PATH_DECISIONS):
+        schedule += [Segment(60 + 2 * n, TRACK_S),
+                     Segment(61 + 2 * n, LINE_S, data=PATHOLOGICAL, offset_ppm=ppm, enable_decision=decision)]
+        lines.append(61 + 2 * n)
+    return schedule, lines
+
+
+def check_field_case(first_id, ppm, gap):
+    """Check-field lines from ppm off: straight after tracking (in service), or after a gap without
+    data in which vint has moved (acquisition). Returns the schedule and the lines' segment ids."""
+    schedule = [Segment(first_id, TRACK_S)]
+    if gap:
+        schedule.append(Segment(first_id + 1, GAP_S, data=NONE, offset_ppm=ppm))
+    lines = [first_id + 2 + n for n in range(loop_model.CHECK_FIELD_LINES)]
+    schedule += [Segment(line, LINE_S, data=LINES, offset_ppm=0.0 if gap or n else ppm)
+                 for n, line in enumerate(lines)]
+    return schedule, lines
+
+
+def late_case(first_id, hold_s, ppm=0.0, leak_s=0.0):
+    """Data stops, vint moves, the FSM watches for hold_s, then data arrives and the loop must lock."""
+    return [Segment(first_id, 10e-6, data=NONE),
+            Segment(first_id + 1, hold_s, data=NONE, offset_ppm=ppm, leak_seconds=leak_s),
+            Segment(first_id + 2, ARRIVAL_S), Segment(first_id + 3, ARRIVAL_S)]
+
+
+def figure_schedule():
+    """Calibration and every figure's segments in one run, with the ids of each group."""
+    jtf_first, step = 10, 41
+    schedule = loop_model.figure_schedule(jtf_first, step, step_ui=0.5)
+    schedule += loop_model.slew_schedule(50)
+    groups = {"jtf": jtf_first, "step": step}
+
+    path, groups["full"] = full_lines()
+    schedule += path
+    for name, first_id, ppm, gap in (("service", 100, SERVICE_PPM, False), ("service", 110, -SERVICE_PPM, False),
+                                     ("acquire", 120, ACQUIRE_PPM, True), ("acquire", 130, -ACQUIRE_PPM, True)):
+        case, lines = check_field_case(first_id, ppm, gap)
+        schedule += case
+        groups.setdefault(name, []).append((ppm, lines))
+
+    late = {"kick": [(140, LATE_KICK_PPM), (145, -LATE_KICK_PPM)],
+            "arrival": [(150, LATE_ARRIVAL_PPM), (155, -LATE_ARRIVAL_PPM)]}
+    for first_id, ppm in late["kick"]:
+        schedule += late_case(first_id, LATE_KICK_S, ppm=ppm)
+    for first_id, ppm in late["arrival"]:
+        schedule += late_case(first_id, LATE_ARRIVAL_S, ppm=ppm)
+    schedule += late_case(160, LATE_LEAK_S, leak_s=LATE_HOLD_S)
+    late["leak"] = [(160, 0.0)]
+    groups["late"] = late
+    return schedule, groups
+
+
+def held(segment):
+    """The loop stayed on the data through a segment: no slip, cal_done high throughout."""
+    return segment["slips"] == 0 and segment["drops"] == 0 and segment["cal_done"] == 1
+
+
 def main():
     corner = Corner()
-    folder = corner.folder
     measured, binary = corner_parameters(corner)
+    model_figures(corner.folder, binary)
 
-    # calibration from reset, tracking, then the figures' segments in one run
-    jtf_first = 10
-    schedule = loop_model.figure_schedule(jtf_first, 41, step_ui=0.5)
-    schedule += loop_model.slew_schedule(50)
-    path = []
-    for n, (shift, ppm) in enumerate([(0, PATH_START_PPM), (10, PATH_START_PPM),
-                                      (0, -PATH_START_PPM), (10, -PATH_START_PPM)]):
-        path += [Segment(60 + 2 * n, loop_model.TRACK_S),
-                 Segment(61 + 2 * n, LINE_BITS * loop_model.pattern.UI, data=PATHOLOGICAL, offset_ppm=ppm,
-                         enable_shift=shift)]
-    schedule += path
-    schedule += [Segment(70, 10e-6, data=NONE), Segment(71, 6e-3, data=NONE, leak_seconds=LATE_HOLD_S),
-                 Segment(72, 20e-6), Segment(73, 20e-6)]
+
+def model_figures(folder, binary):
+    schedule, groups = figure_schedule()
     result = loop_model.run(binary, folder, "model", schedule, folder / "params.txt", trace=True)
     trace = loop_model.read_trace(folder / "model.trace")
+    segments = result.segments
 
     for time_us, state, band, trim, vint, ppm in result.states:
         print(f"{time_us:10.2f} us  {state:<10} band {band:2d}  trim {trim:2d}  vint {vint:.4f} V  {ppm:9.1f} ppm",
               file=sys.stderr)
-    calibrated = result.segments[0]
-    locked = result.segments[1]
+    calibrated = segments[0]
+    locked = segments[1]
     if not calibrated["cal_done"]:
         raise MeasureError("calibration did not finish within the first segment")
     print(f"cal_us = {calibrated['time_us']:.1f}")
@@ -84,7 +152,7 @@ def main():
     print(f"vint = {locked['vint']:.5f}")
     print(f"track_ppm = {locked['ppm']:.2f}")
 
-    gains, gains_pp = loop_model.transfer_curve(trace, jtf_first, SWEEP_HZ)
+    gains, gains_pp = loop_model.transfer_curve(trace, groups["jtf"], SWEEP_HZ)
     for freq, gain, gain_pp in zip(SWEEP_HZ, gains, gains_pp):
         print(f"jtf {freq / 1e6:.2f} MHz: {20 * np.log10(gain):6.2f} dB, peak-to-peak {20 * np.log10(gain_pp):6.2f} dB",
               file=sys.stderr)
@@ -92,7 +160,7 @@ def main():
     print(f"f3db_pp_mhz = {transfer.corner(SWEEP_HZ, gains_pp) / 1e6:.4f}")
     print(f"peaking_db = {transfer.peaking_db(gains):.4f}")
 
-    settle, direction = loop_model.settling(trace, 41, 0.5)
+    settle, direction = loop_model.settling(trace, groups["step"], 0.5)
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"settle_direction = {direction}")
 
@@ -102,16 +170,52 @@ def main():
     print(f"slew_muis = {mean / 1e6:.4f}")
     print(f"slew_offset_muis = {offset / 1e6:.4f}")
 
-    slips = sum(result.segments[61 + 2 * n]["slips"] for n in range(4))
-    worst = max(result.segments[61 + 2 * n]["worst_ui"] for n in range(4))
-    print(f"path_slips = {slips}")
-    print(f"path_worst_ui = {worst:.4f}")
+    pathological_figures(segments, groups)
+    late_figures(segments, result.kicks, groups["late"])
 
-    hold = result.segments[71]
-    print(f"late_drift_ppm = {result.kicks[71]['ppm']:.1f}")
-    print(f"late_cal_drops = {hold['drops']}")
-    print(f"late_slips = {result.segments[73]['slips']}")
-    print(f"late_locked = {int(result.segments[73]['cal_done'] == 1 and result.segments[73]['slips'] == 0)}")
+
+def pathological_figures(segments, groups):
+    full = [segments[n] for n in groups["full"]]
+    print(f"path_slips = {sum(line['slips'] for line in full)}")
+    print(f"path_worst_ui = {max(line['worst_ui'] for line in full):.4f}")
+
+    for name in ("service", "acquire"):
+        for ppm, case in groups[name]:
+            per_line = ", ".join(f"{segments[n]['slips']} ({segments[n]['worst_ui']:.3f} UI)" for n in case)
+            print(f"{name} from {ppm:+g} ppm: slips per line {per_line}", file=sys.stderr)
+    service = [segments[n] for _, case in groups["service"] for n in case]
+    print(f"service_slips = {sum(line['slips'] for line in service)}")
+    print(f"service_worst_ui = {max(line['worst_ui'] for line in service):.4f}")
+
+    acquire = [case for _, case in groups["acquire"]]
+    print(f"acquire_first_slips = {sum(segments[case[0]]['slips'] for case in acquire)}")
+    later = [segments[n] for case in acquire for n in case[1:]]
+    print(f"acquire_later_slips = {sum(line['slips'] for line in later)}")
+    print(f"acquire_unlocked_lines = {sum(not held(line) for line in later)}")
+    print(f"acquire_worst_ui = {max(line['worst_ui'] for line in later):.4f}")
+
+
+def late_figures(segments, kicks, late):
+    passed = True
+    for kind, cases in late.items():
+        for first_id, ppm in cases:
+            hold, arrival, settled = (segments[first_id + n] for n in (1, 2, 3))
+            moved = kicks.get(first_id + 1, {"ppm": float("nan")})["ppm"]
+            print(f"late data, {kind} to {moved:+.1f} ppm: {hold['drops']} drops in the hold, arrival "
+                  f"{arrival['slips']} slips, locked {settled['slips']} slips, cal_done "
+                  f"{hold['cal_done']}{arrival['cal_done']}{settled['cal_done']}", file=sys.stderr)
+            # Data must find the loop tracking and keep it there; beyond the watch the pull must have run.
+            passed &= hold["cal_done"] == 1 and arrival["drops"] == 0 and arrival["cal_done"] == 1
+            passed &= held(settled)
+            if kind == "kick":
+                passed &= hold["drops"] >= 1
+            if kind == "arrival":
+                passed &= segments[first_id]["drops"] == 0 and hold["drops"] == 0
+    leak = late["leak"][0][0] + 1
+    print(f"late_drift_ppm = {kicks[leak]['ppm']:.1f}")
+    print(f"late_cal_drops = {min(segments[first_id + 1]['drops'] for first_id, _ in late['kick'])}")
+    print(f"late_slips = {sum(segments[first_id + 3]['slips'] for cases in late.values() for first_id, _ in cases)}")
+    print(f"late_locked = {int(passed)}")
 
 
 def main_moved():

@@ -6,7 +6,8 @@
 // the integral current moves vint on C_int one cycle in 21, and the VCO's period follows from its
 // measured frequency at the band and the cycle's mean vctrl. The FSM runs unchanged on VCO/8 with
 // the reference at 74.25 MHz. Every parameter comes from a file that the parameter benches write;
-// a second set, blended in by a schedule, stands for the circuit after a temperature move.
+// a second set, blended in by a schedule, stands for the circuit after a temperature move. The data
+// is scrambled NRZI from one file, a pathological line, or HD-SDI lines from a second file.
 `timescale 1ns / 1ps
 
 module loop_model;
@@ -48,9 +49,12 @@ module loop_model;
     .int_hold, .vmid_en, .cal_done
   );
 
-  // data
+  // data: scrambled bits, and whole HD-SDI lines
   logic data_bits [MAX_BITS];
   int bit_count;
+  logic line_bits [MAX_BITS];
+  int line_count = 0;
+  longint data_origin = 0;
 
   // loop state
   real t = 0.0;
@@ -59,6 +63,7 @@ module loop_model;
   real alpha = 0.0;
   longint cycle = 0;
   int enable_phase = 0;
+  int enable_decision = -1;
 
   // one pending decision a lane: start time, sign and whether it meets an integral enable
   real pulse_start [2][4];
@@ -103,6 +108,26 @@ module loop_model;
       endcase
     end
     $fclose(fd);
+  endtask
+
+  // bit file: one 0 or 1 a line
+  task automatic read_bits(input string path, input int which, output int count);
+    int fd, value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open %s", path);
+    count = 0;
+    while (!$feof(fd)) begin
+      if ($fscanf(fd, "%d\n", value) != 1) begin
+        if ($feof(fd)) break;
+        $fatal(1, "%s: unreadable bit after %0d", path, count);
+      end
+      if (count == MAX_BITS) $fatal(1, "%s holds more than %0d bits", path, MAX_BITS);
+      if (which == 0) data_bits[count] = value[0];
+      else line_bits[count] = value[0];
+      count++;
+    end
+    $fclose(fd);
+    if (count < 1000) $fatal(1, "%s holds %0d bits", path, count);
   endtask
 
   // ------------------------------------------------------------------------------------------
@@ -170,7 +195,7 @@ module loop_model;
   typedef struct {
     int id;
     real duration;
-    int data;           // 0 none, 1 scrambled, 2 pathological
+    int data;           // 0 none, 1 scrambled, 2 pathological, 3 lines
     int modulation;     // 0 none, 1 sine, 2 step
     real amplitude;     // UI
     real modulation_hz;
@@ -178,7 +203,7 @@ module loop_model;
     real offset_ppm;    // vint set at the start for this free-running frequency error
     real leak_seconds;  // vint moved at the start by this long a hold's leakage
     int trace;          // write every Nth cycle, 0 for none
-    int enable_shift;
+    int enable_decision;  // line decision, counted from 0, that first meets the integral enable; -1 free
     int stop_on_done;
   } segment_t;
 
@@ -194,7 +219,11 @@ module loop_model;
   endfunction
 
   function automatic bit data_at(input longint n);
-    if (data_mode == 2) return bit'((n / 20) % 2);
+    longint k, lines;
+    k = n - data_origin;
+    lines = longint'(line_count);
+    if (data_mode == 2) return bit'(k >= 0 ? k / 20 : (k - 19) / 20);
+    if (data_mode == 3) return line_bits[int'((k % lines + lines) % lines)];
     return data_bits[int'(n % bit_count)];
   endfunction
 
@@ -233,7 +262,12 @@ module loop_model;
     for (lane = 0; lane < 2; lane++) begin
       t_edge = t + (lane == 0 ? 0.25 : 0.75) * period;
       sample_edge(lane, t_edge, sign, error, boundary);
-      if (lane == 0 && !(data_mode != 0 && pd_en)) tracking_phase = 0;
+      // Letting go of data that is still there counts as a slip, so that a drop of cal_done cannot
+      // hide the slips that it stops the count of.
+      if (lane == 0 && !(data_mode != 0 && pd_en)) begin
+        if (tracking_phase && data_mode != 0) slips++;
+        tracking_phase = 0;
+      end
       if (lane == 0 && data_mode != 0 && pd_en) begin
         if (!tracking_phase) begin
           boundary_ref = boundary;
@@ -258,6 +292,17 @@ module loop_model;
         pulse_enabled[lane][n] = 0;
       end
     end
+
+    // A segment that names a decision places the enable on it, counting from its own first decision
+    // in steps of the ten cycles between a pathological line's decisions.
+    if (enable_decision >= 0 && pd_en)
+      for (lane = 0; lane < 2; lane++)
+        for (n = 0; n < pulse_count[lane]; n++)
+          if (enable_decision >= 0 && pulse_start[lane][n] < t + period
+              && pulse_start[lane][n] >= segment_start + blend(latency[0], latency[1])) begin
+            enable_phase = ENABLE_PERIOD - int'((cycle + 10 * enable_decision) % longint'(ENABLE_PERIOD));
+            enable_decision = -1;
+          end
 
     // the integral enable, one cycle in 21, lands with the decisions of this cycle
     enable_now = ((cycle + enable_phase) % ENABLE_PERIOD) == 0;
@@ -330,6 +375,10 @@ module loop_model;
     segment_start = t;
 
     if (s.data == 0 || data_mode == 0) tracking_phase = 0;
+    if (s.data == 3 && line_count == 0) $fatal(1, "segment %0d plays lines, but no +lines= file was read", s.id);
+    // the pathological pattern and the lines start with the segment that switches to them
+    if ((s.data == 2 || s.data == 3) && s.data != data_mode)
+      data_origin = longint'($ceil(t / UI - input_phase(t)));
     data_mode = s.data;
     if (s.modulation == 2) begin
       phase_base += s.amplitude;
@@ -339,7 +388,7 @@ module loop_model;
       amplitude = s.amplitude;
       modulation_hz = s.modulation_hz;
     end
-    enable_phase += s.enable_shift;
+    enable_decision = s.enable_decision;
     vint_before = vint;
     if (s.offset_ppm != 0.0)
       repeat (3) vint += (s.offset_ppm - free_ppm(vint)) * 1e-6 / gain_per_volt(vint);
@@ -377,16 +426,8 @@ module loop_model;
     if ($value$plusargs("moved=%s", path)) read_parameters(path, 1);
     else read_parameters(path, 1);
     if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "+bits= is required");
-    bit_count = 0;
-    fd = $fopen(bits_path, "r");
-    if (fd == 0) $fatal(1, "cannot open %s", bits_path);
-    while (!$feof(fd) && bit_count < MAX_BITS) begin
-      int value;
-      if ($fscanf(fd, "%d\n", value) != 1) break;
-      data_bits[bit_count++] = value[0];
-    end
-    $fclose(fd);
-    if (bit_count < 1000) $fatal(1, "%s holds %0d bits", bits_path, bit_count);
+    read_bits(bits_path, 0, bit_count);
+    if ($value$plusargs("lines=%s", bits_path)) read_bits(bits_path, 1, line_count);
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_fd = $fopen(trace_path, "w");
       $fwrite(trace_fd, "time phase_in phase_out segment\n");
@@ -411,7 +452,7 @@ module loop_model;
     while (!$feof(fd)) begin
       code = $fscanf(fd, "%d %f %d %d %f %f %f %f %f %d %d %d\n", s.id, s.duration, s.data, s.modulation,
                      s.amplitude, s.modulation_hz, s.alpha_end, s.offset_ppm, s.leak_seconds, s.trace,
-                     s.enable_shift, s.stop_on_done);
+                     s.enable_decision, s.stop_on_done);
       if (code <= 0 && $feof(fd)) break;
       if (code != 12) $fatal(1, "%s: unreadable segment", schedule_path);
       run_segment(s);

@@ -19,6 +19,8 @@ GRID = np.round(0.30 + 0.05 * np.arange(23), 4)
 BANDS = 16
 TRIMS = 32
 SCRAMBLED_BITS = 1 << 18
+CHECK_FIELD_FIRST = 400
+CHECK_FIELD_LINES = 4
 
 
 class ModelError(RuntimeError):
@@ -135,7 +137,7 @@ def write_parameters(params, path):
 # ------------------------------------------------------------------------------------------------
 # schedule
 
-NONE, SCRAMBLED, PATHOLOGICAL = 0, 1, 2
+NONE, SCRAMBLED, PATHOLOGICAL, LINES = 0, 1, 2, 3
 STILL, SINE, STEP = 0, 1, 2
 
 
@@ -151,7 +153,7 @@ class Segment:
     offset_ppm: float = 0.0
     leak_seconds: float = 0.0
     trace: int = 0
-    enable_shift: int = 0
+    enable_decision: int = -1
     stop_on_done: int = 0
 
     def line(self):
@@ -163,6 +165,10 @@ SEGMENT_LINE = re.compile(
     r"cal_done (\d) slips (\d+) worst_ui ([\d.eE+-]+) drops (\d+)$")
 KICK_LINE = re.compile(r"^kick (\d+) vint ([\d.eE+-]+) to ([\d.eE+-]+) ppm ([\d.eE+-]+)$")
 STATE_LINE = re.compile(r"^state ([\d.eE+-]+) us (\S+) band (\d+) trim (\d+) vint ([\d.eE+-]+) ppm ([\d.eE+-]+|nan|-?inf)$")
+
+
+def write_bits(path, bits):
+    Path(path).write_text("\n".join(str(int(b)) for b in bits) + "\n")
 
 
 @dataclass
@@ -178,11 +184,14 @@ def run(binary, folder, name, schedule, parameters, moved=None, trace=False):
     folder = Path(folder)
     bits = folder / "bits.txt"
     if not bits.exists():
-        line = pattern.line_bits(scrambled=SCRAMBLED_BITS, stretch=0)
-        bits.write_text("\n".join(str(int(b)) for b in line) + "\n")
+        write_bits(bits, pattern.line_bits(scrambled=SCRAMBLED_BITS, stretch=0))
+    lines = folder / "lines.txt"
+    if not lines.exists():
+        write_bits(lines, pattern.check_field_lines(CHECK_FIELD_FIRST, CHECK_FIELD_LINES))
     plan = folder / f"{name}.schedule"
     plan.write_text("\n".join(segment.line() for segment in schedule) + "\n")
-    arguments = [str(binary), f"+params={parameters}", f"+bits={bits}", f"+schedule={plan}"]
+    arguments = [str(binary), f"+params={parameters}", f"+bits={bits}", f"+lines={lines}",
+                 f"+schedule={plan}"]
     if moved:
         arguments.append(f"+moved={moved}")
     if trace:
