@@ -1,4 +1,4 @@
-"""Calibration logic through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners."""
+"""Calibration logic through the stock OpenROAD flow on sky130hd, timed at its slow (hot and cold) and fast corners."""
 
 import json
 import os
@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow" / "cal_fsm"
 CONFIG = FLOW / "config.mk"
 THREADS = 2
+CORNERS = ("slow", "cold", "fast")
 
 
 class FlowError(Exception):
@@ -40,9 +41,11 @@ def flow_variable(work, name, folder):
 
 
 def corner_timing(results, liberty, folder, corner):
+    violations = folder / f"setup_violations_{corner}.rpt"
+    violations.unlink(missing_ok=True)
     environment = dict(os.environ, CAL_ODB=str(results / "6_final.odb"), CAL_LIBERTY=liberty,
                        CAL_SDC=str(FLOW / "constraint.sdc"), CAL_SPEF=str(results / "6_final.spef"),
-                       CAL_SDC_OUT=str(folder / f"sta_{corner}.sdc"))
+                       CAL_SDC_OUT=str(folder / f"sta_{corner}.sdc"), CAL_SETUP_VIOLATIONS=str(violations))
     for name in ("CAL_ODB", "CAL_LIBERTY", "CAL_SPEF"):
         if not Path(environment[name]).is_file():
             raise FlowError(f"{environment[name]} is missing")
@@ -62,7 +65,25 @@ def corner_timing(results, liberty, folder, corner):
     if any(abs(value) > 1e3 for value in timing.values()):
         raise FlowError(f"no constrained path at the {corner} corner, see {log}")
     timing["derate_pct"] = derate(folder / f"sta_{corner}.sdc")
+    timing["setup_violations"] = setup_violations(violations)
+    if (timing["setup_violations"] > 0) != (timing["setup_slack_ns"] < 0):
+        raise FlowError(f"the {corner} corner's worst setup slack {timing['setup_slack_ns']} ns disagrees with "
+                        f"{timing['setup_violations']} paths in {violations}")
     return timing
+
+
+def setup_violations(report):
+    """Violated paths in a report of the paths with no positive setup slack."""
+    try:
+        text = report.read_text()
+    except OSError as error:
+        raise FlowError(f"no setup violation report: {error}") from None
+    violated = len(re.findall(r"^\s*-?[\d.]+\s+slack \(VIOLATED\)\s*$", text, re.MULTILINE))
+    met = len(re.findall(r"^\s*-?[\d.]+\s+slack \(MET\)\s*$", text, re.MULTILINE))
+    empty = text.strip() == "No paths found."
+    if not empty and violated + met == 0:
+        raise FlowError(f"unreadable setup violation report {report}")
+    return violated
 
 
 def derate(sdc):
@@ -105,7 +126,7 @@ def main():
     results = work / "results" / "sky130hd" / "cal_fsm" / "base"
     logs = work / "logs" / "sky130hd" / "cal_fsm" / "base"
     timing = {corner: corner_timing(results, flow_variable(work, f"{corner.upper()}_LIB_FILES", folder), folder, corner)
-              for corner in ("slow", "fast")}
+              for corner in CORNERS}
     violations = route_violations(logs)
 
     try:
@@ -119,6 +140,10 @@ def main():
               file=sys.stderr)
     print(f"cells {cells}, area {area:.1f} um2, "
           f"flow CPU {cpu_minutes:.1f} min, wall {(time.monotonic() - wall) / 60:.1f} min", file=sys.stderr)
+    for corner, figures in timing.items():
+        if figures["setup_violations"]:
+            raise FlowError(f"{figures['setup_violations']} setup violations at the {corner} corner, "
+                            f"see {folder / f'setup_violations_{corner}.rpt'}")
 
     periods = {figures["period_ns"] for figures in timing.values()}
     derates = {figures["derate_pct"] for figures in timing.values()}

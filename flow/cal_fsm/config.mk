@@ -16,10 +16,12 @@ export ADDER_MAP_FILE :=
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Timing corners
-# The flow repairs setup at the slow corner and hold at the fast one, the same pair that the
-# bench times afterwards one at a time.
-export CORNERS = slow fast
+# The flow repairs setup at both slow corners and hold at the fast one, the same three that the
+# bench times afterwards one at a time. The slow corner is timed cold as well as hot, because at
+# 1.60 V several sky130hd cells, the OR types most, are slower at -40 C than at 100 C.
+export CORNERS = slow cold fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
