@@ -64,8 +64,8 @@ corner. The main figures of that run:
 The pathological-line row is missed at three corners and stands in `signoff/pending` with its
 reason (see the design notes, "Pathological line from 100 ppm off"). The stretch row for slew
 within 10 % of 0.5 MUI/s is missed at tt_1v80_27 and ff_1v98_85 (0.564 and 0.557), and the stretch
-row for jitter peaking is met (0.008 dB at most). The calibration logic closes at 6.5 ns with
-+0.125 ns of setup and +0.094 ns of hold slack at its slow and fast corners. Rows that are not met
+row for jitter peaking is met (0.008 dB at most). The calibration logic closes at 6.5 ns at its slow corner at 100 °C and at -40 °C and at its fast
+corner (slacks in the design notes, "Calibration FSM misses 6.5 ns cold"). Rows that are not met
 yet, and the parts of the specification not built yet, are listed in `signoff/pending`, which CI
 prints.
 
@@ -153,8 +153,8 @@ known-answer tests.
 
 The calibration logic has three benches with no corners: `cal_bench` (a Verilator testbench around
 the FSM with a behavioural VCO and reference), `cal_reset` (Icarus, outputs after reset with the
-clocks stopped) and `cal_flow` (the stock OpenROAD flow on sky130hd at 6.5 ns, timed at its slow and
-fast corners with a 5 % derate). The planted fault `tests/faults/band_keep_compare.patch` keeps a band
+clocks stopped) and `cal_flow` (the stock OpenROAD flow on sky130hd at 6.5 ns, timed at ss_100C_1v60, ss_n40C_1v60 and
+ff_n40C_1v95 with a 5 % derate). The planted fault `tests/faults/band_keep_compare.patch` keeps a band
 bit on the wrong compare, and `cal_bench` catches it. The planted circuit fault
 `tests/faults/lf_resistor_half.patch` leaves out one half of the proportional resistor, which the trim
 range cannot take back at the fast corner, and the model's 3 dB point leaves its window there.

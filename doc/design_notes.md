@@ -302,8 +302,8 @@ once a window, one more cycle costs nothing.
 
 A register for `result` and `keep` alone was not enough, and the block still missed by 1.30 ns.
 At this corner ABC builds a 21-bit addition, and even the negation that takes a magnitude, as a
-chain of or3 and or4 cells of about 0.8 ns each. So we moved the arithmetic into the deviation
-counter. It is loaded on the window's first ref/4 edge with minus the expected count and counts
+chain of or3 and or4 cells of about 0.8 ns each. The arithmetic moved into the deviation
+counter instead. It is loaded on the window's first ref/4 edge with minus the expected count and counts
 every clk cycle up to the last edge. In the trim only the first window loads it, with -200, and the
 four windows count up, down, down and up, so their counts add up in it and the expected counts
 cancel. The counter is held as sign and magnitude, so `error`, `above` and `below` are plain copies
@@ -322,6 +322,53 @@ The routed block has 1872 cells in 13,837 µm² and no routing violations, again
 The flow now takes 5.7 min of CPU time (3.8 min on two threads) instead of 12, with the same
 settings. Most of what is left is routing. Pin access runs once in global and once in detailed
 routing, about 2 min together, and the detailed router takes about 2.4 min.
+
+## Calibration FSM misses 6.5 ns cold
+
+sky130hd's or-type cells are 30 to 38 % slower at -40 °C than at 100 °C at 1.60 V, while its nand
+cells are not, and the routed block above missed 6.5 ns at ss_n40C_1v60 by 1.64 ns with 70 failing
+endpoints (its netlist from the clean-clone run, timed at that corner). The states and phases are
+now one-hot, the timer and repeat counters end on a sign bit instead of a zero test, the window's
+last-period and reference-lost flags are registered a cycle ahead, and the wide comparisons sit in
+the evaluation phase with the pick's comparison in a phase of its own. A first try still missed by
+0.015 ns cold: the timer's 11-bit zero test (or4 into or4, 3.1 ns) drove `window_start`, which gated
+the deviation counter. The timer now ends on its sign bit, and the counter no longer waits on
+`window_start`. `cal_flow` times the block at all three corners and fails on a non-empty
+setup-violation report (run `cal_flow` on the calibration work's branch, 1838 cells, 13,656 µm²):
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| ss_100C_1v60 | 1.174 ns | 0.522 ns |
+| ss_n40C_1v60 | 0.568 ns | 0.520 ns |
+| ff_n40C_1v95 | 4.087 ns | 0.107 ns |
+
+## Pull ended up to three counts off
+
+The pull stopped at a synchronised error of two counts. One count is 48.8 ppm and the synchroniser
+adds ±1, so the true error reached just under three counts: a `cal_bench` case with band 8 at
++135 ppm, no integral gain and no leakage handed over 133.6 ppm off, and the bench accepted 150 ppm.
+The pull now stops at one count, so the true error stays under 97.7 ppm, and `cal_bench` checks
+100 ppm on the behavioural VCO's true frequency at every cal_done and at the end of every pull
+(worst -80.3 ppm, band 15 case). With the tolerance set back to two counts in a scratch copy, the
+bench fails at -106.7 and 133.6 ppm. In the model, on the parameters of the run at 8f6b31a, the
+hand-over error reads -26, -62, +62.6 and -55 ppm at the four corners (+76.5 before at ss_1v62_85).
+
+## A pull at a rail never ended
+
+With vint at a rail the frequency error never falls and the FSM stayed in PULL. A pull or re-pull
+that has not converged after 24 bursts now goes back to the preset, so vint settles on vmid again,
+and the band search and the trim run again. The converging pulls of `cal_bench` take at most 7
+bursts; a script of the burst rule put the worst from the band search's largest start (about 700
+counts) at 12 bursts with the integral path at 0.25 to 3.5 times nominal (the script is not in the
+project). `cal_bench` clamps the behavioural vint at a rail, in a pull and in a re-pull from track.
+
+## Calibration bench snapped onto frequency
+
+In track the bench's behavioural loop jumped to 742.5 MHz, and its only jump was 2000 ppm, so any
+watch from about 50 to 1900 ppm passed. The loop now locks onto the data rate, and the data ramps to
+±400 ppm (cal_done holds) and ±600 ppm (REPULL, then TRACK). Set to 7 counts, the watch fails the
+±400 cases, and set to 13 counts it fails the ±600 cases (scratch copies). A case with twice the
+nominal integral gain runs the gain-halving path twice.
 
 ## Model's temperature move ran back
 
@@ -351,6 +398,48 @@ out the slip but breaks its 1e11 Hz/s budget at ff_1v98_85, where it already rea
 calibration hands over within 100 ppm and tracking on scrambled data then brings the offset to a few
 ppm, so a slip needs a pathological line straight after the pull. The row stays in the pending list
 with its figure; one attempt is recorded here (the design as it stands), two more are owed.
+
+Attempt 2 works at that cause in a scratch copy of the model (not in the product): each integral
+enable arms a window, and the first decision inside it reaches C_int, so that the integral rate no
+longer follows the transition density. On the parameters of the clean-clone run at 72cdbc2 the full
+line from 100 ppm then slips 0 times at all four corners (6, 6, 7 and 0 in the model as it stands),
+the model's integral slope on scrambled data reads 3.3e10 to 5.4e10 Hz/s against the 1e11 budget,
+the slew 0.47 to 0.55 MUI/s, and check-field lines arriving 480 ppm off leave 0, 2, 2 and 0 later
+lines unlocked instead of 4, 5, 5 and 2. Landing it needs a latch per enable window in `cp` or
+`div8` that passes the first up or down decision of the window to the integral cells, and then the
+`integral_slope`, `slew_moved` and slew rows on transistors; that latch is not built.
+
+## Scrambler taps reversed
+
+The pattern's scrambler fed back the outputs 4 and 9 bits earlier. Sent LSB first, that form does not
+turn the check field's PLL words (200h, 110h) or equalizer words (300h, 198h) into one transition in
+20 bits from any of its 512 start states; feeding back the outputs 5 and 9 bits earlier does, as
+SMPTE's x^9 + x^4 + 1 does for LSB-first words. The taps are now 5 and 9, and a test pins them through
+the check-field words. Every bench that uses the pattern (the model, `loop`, `slew`) got a new
+scrambled sequence with it; at tt_1v80_27 the model's 3 dB point moved from 1.4359 to 1.4276 MHz and
+its slew from 0.5576 to 0.5756 MUI/s (model bench before and after the change).
+
+## Integral enable phase on a pathological line
+
+The model's pathological cases shifted the integral enable by a count that added up from one case to
+the next (0, 10, 10, 20), so the two "phases" were the same case one decision apart. The enable now
+names the line's decision that first meets it: the first, or only the 21st. The phase matters. At
+tt_1v80_27 from +100 ppm the line slips once when its first decision meets the enable and three times
+when only the 21st does, since after a slip the decision cadence moves against the enable.
+
+## A drop of cal_done hid slips
+
+The model's slip counter stopped whenever pd_en fell, so a re-pull on live data read as no slip.
+Releasing tracked data while data is present now counts as a slip.
+
+## Late data passed without its re-pull
+
+The late-data case leaked vint for the equivalent of 2 s, which moved the loop by -799, +28.5, +6026
+and -15 907 ppm at the four corners (model bench runs on the working tree of the model's check-field
+lines), so at ss_1v62_m40 cal_done never dropped and the pull was never tried. The cases are now kicks
+to ±600 ppm, beyond the watch, where a drop is required, and arrivals at ±450 ppm, inside it, where
+none is allowed; the leak hold stays as a third case. cal_done must be high through every arrival
+and locked segment.
 
 ## Slew trim codes from the model's pump table
 
