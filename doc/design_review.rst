@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan and the specification added
 three cases (R11 to R13). A review of the first cut, with its benches run at crossings of the ranges,
-added R14 to R21. Each row gives the failing case, its severity, the fix, and the test or run
+added R14 to R21. A review of the model and the calibration logic added R22 to R28. Each row gives the failing case, its severity, the fix, and the test or run
 that covers it. "Open" means the covering test is not built yet and the case stands in the pending list.
 
 .. list-table::
@@ -178,4 +178,63 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - minor
      - The preset is ratiometric (0.763 to 0.952 V); the margin is held as coverage instead.
      - ``vco_tune.vmid`` and the coverage rows of R14
+     - runs
+   * - R22
+     - Three of the customer's commands failed as written: ``make cal`` stopped when a row of the model
+       bench missed, ``make jtf`` and ``make step`` stopped on a relative path, and ``make jtf`` swept
+       another grid than the model bench.
+     - serious
+     - ``make cal`` prints the calibration whatever a row's verdict; jtf and step run from any folder on
+       the last calibrated corner with the bench's own sweep.
+     - CI runs ``make cal``, ``make jtf``, ``make step`` and ``make datasheet`` at ss_1v62_m40;
+       tests/test_sweep.py
+     - runs
+   * - R23
+     - The pull ended at two counts, so with the synchroniser's count the hand-over reached 133.6 ppm
+       off (band 8 at +135 ppm), and the bench accepted 150 ppm.
+     - serious
+     - The pull ends at one count (true error under 97.7 ppm).
+     - ``cal_bench``: 100 ppm on the behavioural VCO's true frequency at every cal_done and pull end
+     - runs
+   * - R24
+     - The 500 ppm watch was unpinned, since the bench's loop snapped onto 742.5 MHz; and a pull with
+       vint at a rail never ended.
+     - serious
+     - The bench's loop locks onto the data rate; a pull gives up after 24 bursts and returns to the
+       preset and band search.
+     - ``cal_bench`` cases at ±400 ppm (holds), ±600 ppm (re-pulls), vint at a rail in a pull and a
+       re-pull, and twice the nominal integral gain
+     - runs
+   * - R25
+     - 6.5 ns was closed at 100 °C only; sky130hd's or-type cells are slower at -40 °C and 1.60 V, and
+       the block missed by 1.64 ns there.
+     - minor
+     - One-hot states, flags registered ahead, comparisons a phase earlier.
+     - ``cal_flow`` at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, failing on any setup violation
+     - runs
+   * - R26
+     - The model's VCO table ran 1.4 to 2.8 % slow against the whole core and picked a band the chip
+       would not.
+     - serious
+     - The cause is the VCO's bias copy (10.02 to 10.43 µA, not 10 µA); the table is measured through
+       the core's own bias cell, ``cp_bias``.
+     - Project rows loop_start_model and slew_start_model, the whole core's first start error within
+       ±1000 ppm at every corner
+     - runs
+   * - R27
+     - The pathological-line case started from a kick after tracking with no blanking, and its two
+       enable phases were one case; in service and after a gap the loop starts elsewhere.
+     - serious
+     - R11's row kept with its enable phases on the line's first or 21st decision; check-field lines
+       in service (±60 ppm) and in acquisition (±480 ppm); the integral rate made independent of the
+       transition density (tried in a copy of the model, not built).
+     - Project rows model_pathological_service and model_pathological_acquire; R11's row
+     - open
+   * - R28
+     - Late data passed without its re-pull: at ss_1v62_m40 the hold moved the loop 8 to 15 ppm and
+       cal_done never dropped.
+     - serious
+     - Kicks to ±600 ppm that must re-pull, arrivals at ±450 ppm that must not, cal_done high through
+       every locked segment.
+     - Project rows model_late_data and model_late_repull
      - runs

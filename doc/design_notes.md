@@ -530,15 +530,35 @@ in that span, where the fit needs three. The clock run is now 12 ns, which leave
 ## Whole-circuit maximum step
 
 The locked runs of `loop` and `slew` take a 5 ps maximum step, which binds on nearly every point, and
-the two benches hold most of CI's CPU time. We compared 10 ps against 5 ps at tt_1v80_27 with
-`signoff sim` at the same commit, with the same start codes and lock phase (the open-loop runs before
-the locked one kept 5 ps). The locked run took 952 s against 1407 s, and the figures moved far beyond
-any tolerance. `loop.dj_ui` read 0.0551 against 0.0143 UI and `loop.eye_ui` 0.796 against 0.842, with
-0 errors in both. In `slew` the rising ramp ran at about 0.8 MUI/s and the falling one at about
-0.2 MUI/s, so the falling phase never crossed the fit window and the bench stopped. At 5 ps the ramps
-read 0.583 and 0.544 MUI/s (0.5635 mean). The detector's decisions and the pump's one-cycle pulses
-are not resolved at 10 ps, so the step stays at 5 ps. A run at 2.5 ps, to show that 5 ps itself has
-converged, has not been made.
+the two benches hold most of CI's CPU time. 10 ps against 5 ps at tt_1v80_27 (`signoff sim` at
+8f6b31a, the same start codes and lock phase, the open-loop runs before the locked one at 5 ps) took
+952 s against 1407 s for the locked run, and the figures moved far beyond any tolerance: `loop.dj_ui`
+0.0551 against 0.0143 UI, `loop.eye_ui` 0.796 against 0.842, 0 errors in both, and in `slew` the
+rising ramp ran at about 0.8 MUI/s and the falling one at about 0.2 MUI/s, so the falling phase
+never crossed the fit window and the bench stopped.
+
+A finer run and a step between were then compared at tt_1v80_27, on copies of the working tree with
+the VCO table through `cp_bias` (band 6, trim 11, the same start codes and lock phase in each, the
+locked run alone changed):
+
+| maximum step | 2.5 ps | 5 ps | 7 ps |
+|---|---|---|---|
+| `loop.errors` | 0 | 0 | 0 |
+| `loop.dj_ui` | 0.0163 | 0.0127 | 0.0254 |
+| `loop.eye_ui` | 0.8345 | 0.8407 | 0.8282 |
+| `loop.idd_ma` | 2.7082 | 2.7086 | 2.7091 |
+| locked `loop` run, wall time | not timed | 14.1 min | 11.0 min |
+| `slew.slew_rise_muis`, `slew_fall_muis` | not run | 0.5154, 0.4525 | 0.6005, 0.3673 |
+| `slew.slew_muis`, `offset_muis` | not run | 0.4839, 0.0314 | 0.4839, 0.1166 |
+
+At 5 ps the loop's figures lie within 0.004 UI and 0.006 UI of the 2.5 ps run, which is about as
+close as 2.5 ps of edge placement allows; at 7 ps the jitter doubles. In `slew` the mean of the two
+ramps is the same to four digits at 5 and 7 ps, but at 7 ps the ramps split by an offset of
+0.117 MUI/s, about 80 ppm of numerical frequency error that the mean cancels; at 10 ps that split
+stopped the bench, so 7 ps leaves too little margin at the other corners. The step stays at 5 ps in
+both benches. The `slew` run at 2.5 ps was stopped before its ramps ended, to leave the machine to
+CI, so 5 ps is shown converged on `loop` alone. The `slew` runs above use the scrambler with taps 5
+and 9 and the `loop` runs the one before, so the two benches' columns are not one tree.
 
 ## Customer's model commands as written
 
