@@ -554,7 +554,8 @@ locked run alone changed):
 At 5 ps the loop's figures lie within 0.004 UI and 0.006 UI of the 2.5 ps run, which is about as
 close as 2.5 ps of edge placement allows; at 7 ps the jitter doubles. In `slew` the mean of the two
 ramps is the same to four digits at 5 and 7 ps, but at 7 ps the ramps split by an offset of
-0.117 MUI/s, about 80 ppm of numerical frequency error that the mean cancels; at 10 ps that split
+0.117 MUI/s against 0.031 at 5 ps, some 60 ppm more frequency error from the integration, which the
+mean cancels; at 10 ps that split
 stopped the bench, so 7 ps leaves too little margin at the other corners. The step stays at 5 ps in
 both benches. The `slew` run at 2.5 ps was stopped before its ramps ended, to leave the machine to
 CI, so 5 ps is shown converged on `loop` alone. The `slew` runs above use the scrambler with taps 5
