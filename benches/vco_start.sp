@@ -30,57 +30,64 @@ cb270 b_ck270 0 25f
 .control
 set num_threads=1
 save a_p1 a_n1 a_p2 a_n2 a_p3 a_n3 a_p4 a_n4 b_p1 b_n1 b_p2 b_n2 b_p3 b_n3 b_p4 b_n4 vdd_a vint_b
-tran 20p 120n 0 20p
-let vsup = v(vdd_a)[length(v(vdd_a)) - 1]
-let full = 0.8*vsup
-let half = 0.5*vsup
-let started = 0
+* A 40 ns run holds every start seen so far (under 11 ns in 240 starts of the clean-clone run at
+* 756d3f6), so the full 120 ns run follows, from the beginning, only where a copy has not started.
+foreach tstop 40n 120n
+  tran 20p $tstop 0 20p
+  let vsup = v(vdd_a)[length(v(vdd_a)) - 1]
+  let full = 0.8*vsup
+  let half = 0.5*vsup
+  let started = 0
 
-* Every measurement starts from a sentinel, because a failed meas keeps the old value.
-* Copy b is timed from the end of its ramp. Its ring can already run while vdd rises,
-* and no node can swing to 90% of the final supply before the supply gets there.
-let from_a = 0
-let from_b = 10n
+  * Every measurement starts from a sentinel, because a failed meas keeps the old value.
+  * Copy b is timed from the end of its ramp. Its ring can already run while vdd rises,
+  * and no node can swing to 90% of the final supply before the supply gets there.
+  let from_a = 0
+  let from_b = 10n
 
-foreach copy a b
-  * start: p1 and n1 first stand 80% of the supply apart
-  let diff = v({$copy}_p1) - v({$copy}_n1)
-  let t_on = -1
-  let t_from = from_{$copy}
-  meas tran t_on when diff=$&full rise=1 td=$&t_from
-  let ok = t_on gt 0
+  foreach copy a b
+    * start: p1 and n1 first stand 80% of the supply apart
+    let diff = v({$copy}_p1) - v({$copy}_n1)
+    let t_on = -1
+    let t_from = from_{$copy}
+    meas tran t_on when diff=$&full rise=1 td=$&t_from
+    let ok = t_on gt 0
 
-  * the next cycle must pass the eight phases in ring order
-  let t_edge = t_on
-  let t_first = -1
-  foreach node p1 n2 p3 n4 n1 p2 n3 p4 p1
-    if ok
-      let t_next = -1
-      meas tran t_next when v({$copy}_{$node})=$&half rise=1 td=$&t_edge
-      let ok = t_next gt t_edge
-      let t_edge = t_next
-      if t_first lt 0
-        let t_first = t_next
+    * the next cycle must pass the eight phases in ring order
+    let t_edge = t_on
+    let t_first = -1
+    foreach node p1 n2 p3 n4 n1 p2 n3 p4 p1
+      if ok
+        let t_next = -1
+        meas tran t_next when v({$copy}_{$node})=$&half rise=1 td=$&t_edge
+        let ok = t_next gt t_edge
+        let t_edge = t_next
+        if t_first lt 0
+          let t_first = t_next
+        end
       end
     end
-  end
 
-  * and every node must swing within 10% of both rails over that cycle
-  foreach node p1 n1 p2 n2 p3 n3 p4 n4
+    * and every node must swing within 10% of both rails over that cycle
+    foreach node p1 n1 p2 n2 p3 n3 p4 n4
+      if ok
+        let low = vsup
+        let high = 0
+        meas tran low min v({$copy}_{$node}) from=$&t_first to=$&t_edge
+        meas tran high max v({$copy}_{$node}) from=$&t_first to=$&t_edge
+        let ok = (low lt 0.1*vsup) & (high gt 0.9*vsup)
+      end
+    end
+
     if ok
-      let low = vsup
-      let high = 0
-      meas tran low min v({$copy}_{$node}) from=$&t_first to=$&t_edge
-      meas tran high max v({$copy}_{$node}) from=$&t_first to=$&t_edge
-      let ok = (low lt 0.1*vsup) & (high gt 0.9*vsup)
+      let started = started + 1
+      let start_{$copy} = t_on*1e9
+    else
+      echo copy $copy did not start with the phases in order
     end
   end
-
-  if ok
-    let started = started + 1
-    let start_{$copy} = t_on*1e9
-  else
-    echo copy $copy did not start with the phases in order
+  if started eq 2
+    break
   end
 end
 
