@@ -157,7 +157,10 @@ clocks stopped) and `cal_flow` (the stock OpenROAD flow on sky130hd at 6.5 ns, t
 ff_n40C_1v95 with a 5 % derate). The planted fault `tests/faults/band_keep_compare.patch` keeps a band
 bit on the wrong compare, and `cal_bench` catches it. The planted circuit fault
 `tests/faults/lf_resistor_half.patch` leaves out one half of the proportional resistor, which the trim
-range cannot take back at the fast corner, and the model's 3 dB point leaves its window there.
+range cannot take back at the fast corner: the model's 3 dB point leaves its window there (1.90 MHz
+in the fault run of the clean-clone run at 756d3f6), and so does the pump-step slew of `slew_moved`
+(0.749 MUI/s, `signoff sim` on a patched copy). The fault is judged on `slew_moved`, which takes
+half the model bench's time.
 
 ## How the whole-circuit runs start
 
