@@ -37,10 +37,10 @@ calibration codes (band, trim, pd_en, force_up, force_dn, int_hold, vmid_en) as 
 Every row of the specification and of the project, with its figure at each corner, its state and
 what was simulated, is in the [datasheet](doc/datasheet.md), which `make datasheet` writes from a
 sign-off run. The datasheet committed here comes from the clean-clone run of `.ci/run` at commit
-8f6b31a (the commits after it change documents, tests of scripts and the datasheet generator). That
-run ended in SIGNOFF OPEN for the re-timer, with one item open (`model_pathological_line`, on the
-pending list), and in SIGNOFF PASS for the drawn VCO. All three planted faults of the re-timer and
-the layout fault of the VCO were caught.
+b0d6a43 (the commit after it changes only documents). That run ended in SIGNOFF OPEN for the
+re-timer, with two items open (`model_pathological_line` and `model_pathological_acquire`, both on
+the pending list), and in SIGNOFF PASS for the drawn VCO. All three planted faults of the re-timer
+and the layout fault of the VCO were caught.
 
 The VCO is its extracted layout (capacitance only) in every bench that holds it, `loop` and `slew`
 included. Every other block is its schematic, with junction areas and estimated wire loads. Model
@@ -49,25 +49,28 @@ corner. The main figures of that run:
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| jitter-transfer 3 dB point at 0.2 UI p-p, model (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.436 | 1.425 | 1.406 | 1.380 |
-| the same after the temperature move, band and trim kept (`model_moved.f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.460, 1.460 | 1.509 | 1.289 | 1.537 |
-| 0.5 UI step settled within 0.05 UI, model (`model.settle_us`) | at most 1.5 µs | 0.751 | 0.854 | 0.872 | 0.877 |
-| locked phase slew, transistors (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.564 | 0.513 | 0.519 | 0.557 |
-| slew, model against transistors (`slew.slew_error_pct`) | at most 15 % | 7.4 | 1.8 | 6.3 | 5.0 |
+| jitter-transfer 3 dB point at 0.2 UI p-p, model (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.425 | 1.416 | 1.436 | 1.399 |
+| the same after the temperature move, band and trim kept (`model_moved.f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.411, 1.408 | 1.489 | 1.304 | 1.583 |
+| 0.5 UI step settled within 0.05 UI, model (`model.settle_us`) | at most 1.5 µs | 0.825 | 0.848 | 0.846 | 0.763 |
+| locked phase slew, transistors (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.484 | 0.482 | 0.499 | 0.515 |
+| slew, model against transistors (`slew.slew_error_pct`) | at most 15 % | 12.1 | 7.3 | 2.4 | 2.4 |
 | sampling errors, transistors (`loop.errors`) | 0 | 0 | 0 | 0 | 0 |
-| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.014 | | | |
+| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.016 | | | |
 | supply current while locked (`loop.idd_ma`) | at most 6 mA | 2.71 | | | |
+| whole core's first start error at the model's codes (`loop.start_ppm_model`) | ±1000 ppm | -416 | -283 | +207 | -213 |
 | VCO control voltage at the selected band, extracted (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.841 | 0.778 | 0.773 | 0.930 |
 | charge-pump mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.20 | 1.44 | 1.07 | 1.06 |
-| slips on a pathological line from 100 ppm off, model (`model.path_slips`) | 0 | 4 | 4 | 8 | 0 |
+| slips on a full pathological line from 100 ppm off, model (`model.path_slips`) | 0 | 4 | 10 | 8 | 0 |
+| slips on check-field lines in service, model (`model.service_slips`) | 0 | 0 | 0 | 0 | 0 |
+| check-field lines after the first not locked, arrival 480 ppm off, model (`model.acquire_unlocked_lines`) | 0 | 4 | 5 | 5 | 2 |
+| re-pulls after data arrives 600 ppm off, fewer of two signs, model (`model.late_cal_drops`) | at least 1 | 1 | 1 | 1 | 1 |
 
-The pathological-line row is missed at three corners and stands in `signoff/pending` with its
-reason (see the design notes, "Pathological line from 100 ppm off"). The stretch row for slew
-within 10 % of 0.5 MUI/s is missed at tt_1v80_27 and ff_1v98_85 (0.564 and 0.557), and the stretch
-row for jitter peaking is met (0.008 dB at most). The calibration logic closes at 6.5 ns at its slow corner at 100 °C and at -40 °C and at its fast
-corner (slacks in the design notes, "Calibration FSM misses 6.5 ns cold"). Rows that are not met
-yet, and the parts of the specification not built yet, are listed in `signoff/pending`, which CI
-prints.
+The two pathological-line rows that miss stand in `signoff/pending` with their reasons (see the
+design notes, "Pathological line from 100 ppm off"). Both stretch rows are met: slew within 10 % of
+0.5 MUI/s (0.482 to 0.515) and jitter peaking below 0.1 dB (0.009 dB at most). The calibration logic
+closes at 6.5 ns at its slow corner at 100 °C and at -40 °C and at its fast corner (slacks in the
+design notes, "Calibration FSM misses 6.5 ns cold"). Rows that are not met yet, and the parts of the
+specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## VCO layout
 
@@ -175,12 +178,13 @@ the whole core, the correction and the final start error. `slew` also runs the m
 steps and prints `slew_error_pct` against it.
 
 The model's VCO table is measured on the VCO and clock buffer with the latches' loads estimated and
-the core's own bias cell (`cp_bias`), so it runs within about 25 ppm of the whole core (scratch runs
-in the design notes). Before that cell was in the table, the ideal 10 µA of the block benches left
-the core fast at the model's vint by +13 709, +379, +5 322 and +28 263 ppm at tt_1v80_27,
-ss_1v62_m40, ss_1v62_85 and ff_1v98_85 (run at 8f6b31a), and two secant steps were needed. The
-rows `loop_start_model` and `slew_start_model` hold the first start error within ±1000 ppm.
-`loop` and `slew` make these runs each, with the same result.
+the core's own bias cell (`cp_bias`); against the whole core at the same vctrl it reads within
+25 ppm (scratch runs in the design notes). At the model's vint the whole core's first start error
+then reads -416, -283, +207 and -213 ppm at tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85
+(run at b0d6a43), held within ±1000 ppm by the rows `loop_start_model` and `slew_start_model`,
+and one secant step brings every corner within 20 ppm. With the ideal 10 µA of the block benches
+in the table the core had run fast by +13 709, +379, +5 322 and +28 263 ppm (run at 8f6b31a), and
+two secant steps were needed. `loop` and `slew` make these runs each, with the same result.
 
 Every whole-circuit deck starts the ring from one snapshot of its running state, so the clock's phase
 at the start is the same in every deck. Static control inputs are driven through 2 kΩ from logic
@@ -191,39 +195,41 @@ each pin. Every output is loaded with 100 fF.
 ## CPU time
 
 Wall time of one run of each bench, read from the run folders of the clean-clone run at commit
-8f6b31a, in which every core was busy throughout (the four corners of `loop` and `slew` alone run
-twelve ngspice threads on 8 cores). Each run is one ngspice thread, except that `slew` runs its two
-ramps in two threads, so these are close to CPU time and above a run on an idle machine. The
+b0d6a43, in which every core was busy for most of the run (the four corners of `loop` and `slew`
+alone run twelve ngspice threads on 8 cores). Each run is one ngspice thread, except that `slew` runs
+its two ramps in two threads, so these are close to CPU time and above a run on an idle machine. The
 `minutes` of each bench in `signoff/retimer.toml` is set above these.
 
 | bench | time of one run |
 |---|---|
-| `loop` | 50 to 57 min a corner |
-| `slew` | 57 to 60 min a corner, in two threads |
-| `model` | 4.3 to 4.8 min a corner |
-| `model_moved` | 5.9 to 8.4 min a corner |
-| `vco_tune` | 4.1 to 4.7 min a corner |
-| `slew_moved` | 2.6 to 3.1 min a corner |
+| `loop` | 41 to 45 min a corner |
+| `slew` | 46 to 50 min a corner, in two threads |
+| `model` | 3.8 to 4.3 min a corner |
+| `model_moved` | 5.8 to 8.5 min a corner |
+| `vco_tune` | 2.5 to 2.8 min a corner |
+| `slew_moved` | 2.6 to 2.9 min a corner |
 | `cp_pulse` | 1.6 to 2.1 min a corner |
-| `div8` | 49 to 55 s a corner |
-| `vco_start` | 24 to 86 s a run, 30 samples and the nominal run a corner |
-| `cp_match` | 7 to 27 s a sample, 30 samples a corner |
-| `strongarm`, `strongarm_offset` | 1.4 to 4.2 s a run, 30 samples a corner |
-| `vco_band_dac` | under 2 s a sample, 30 samples a corner |
-| `cp_amp_ac`, `lf_hold`, `vco_vtoi` | under 11 s a corner |
-| `cal_flow` | 7.7 min, once |
-| `cal_bench`, `cal_reset` | 34 s and under 1 s, once |
+| `div8` | 43 to 45 s a corner |
+| `vco_start` | 7 to 24 s a run, 30 samples and the nominal run a corner |
+| `cp_match` | 5 to 16 s a sample, 30 samples and the nominal run a corner |
+| `strongarm`, `strongarm_offset` | 1.3 to 6.1 s a run, 30 samples a corner |
+| `vco_band_dac` | under 4 s a sample, 30 samples a corner |
+| `cp_amp_ac`, `lf_hold`, `vco_vtoi` | under 6 s a corner |
+| `cal_flow` | 7.2 min, once |
+| `cal_bench`, `cal_reset` | 68 s and under 1 s, once |
 
-The runs add up to about 640 minutes, of which `loop` and `slew` take 446. About 15 minutes of each
-of their runs go to the parameter measurement, the model's calibration, three start checks and six
-lock-scan runs, and the rest to the locked transients with a 5 ps maximum step. A 10 ps step was
-tried and moves the figures far too much (see the design notes, "Whole-circuit maximum step"). The
-planted faults then rerun `cp_match`, `model` and `cal_bench`, in 9.7 minutes.
+The runs add up to about 490 minutes, of which `loop` and `slew` take 362. Of each of their runs,
+about 12 minutes go to the parameter measurement, the model's calibration, two start checks and six
+lock-scan runs (at tt_1v80_27 in `loop`: 3.3, 0.5, 3.5 and 4.4 min), and the rest to the locked
+transients with a 5 ps maximum step. A 10 ps step moves the figures far too much, and 7 ps moves the
+slew's rising and falling halves apart (see the design notes, "Whole-circuit maximum step"). The
+planted faults then rerun `cp_match` (its nominal runs), `slew_moved` and `cal_bench`, in 4.2
+minutes.
 
-The whole `.ci/run` at 8f6b31a (tests, the VCO drawing, both configurations and `make cal` side by
-side, then `make jtf`, `make step` and `make datasheet`) took 90.0 minutes of wall time on 8 cores
-in a clean clone with an empty HOME. That is above the aim of 75 minutes, and within CI's limit of
-120. The run is CPU-bound, and the way down is fewer whole-circuit runs before the locked ones.
+The whole `.ci/run` at b0d6a43 (tests, the VCO drawing, both configurations and `make cal` side by
+side, then `make jtf`, `make step` and `make datasheet`) took 67.2 minutes of wall time on 8 cores
+in a clean clone with an empty HOME, within the aim of 75 minutes and CI's limit of 120. The run is
+CPU-bound; the earlier runs and what was taken out of them are in the design notes ("CI wall time").
 
 ## Documents
 

@@ -41,7 +41,7 @@ band, pulls the frequency onto the 74.25 MHz reference, and trims the charge-pum
 
 The table holds every row of the sign-off configuration, locked rows of the specification first and
 the project's own rows after them, with the figure at each corner as the sign-off run printed it
-(a checkout at commit 8f6b31a; the run's verdict was OPEN). "run" says what was simulated:
+(a checkout at commit b0d6a43; the run's verdict was OPEN). "run" says what was simulated:
 "model" is the real-number loop model with parameters from transistor benches at the same corner,
 "extracted VCO" is the drawn VCO core extracted with capacitance only and every other block a
 schematic with estimated wire loads, "schematic" is a schematic alone. The whole-circuit runs are
@@ -56,25 +56,29 @@ not measured, and a stretch row is judged but gates nothing.
 | VCO start-up from its latched state and from a supply ramp, to eight phases in order (`vco_start.start_ns`, locked) | ≤ 100 ns | 2.16, 10.27 | 1.479, 10.38 | 2.522, 10.74 | 3.197, 10.25 | extracted VCO | met |
 | up/down mismatch over 0.5 to 1.2 V output, at the lowest, middle and highest trim codes (`cp_match.mismatch_pct`, locked) | ≤ 3 % | 0.04026 to 1.202 (90 values over 30 samples) | 0.04033 to 1.442 (90 values over 30 samples) | 0.0488 to 1.068 (90 values over 30 samples) | 0.04886 to 1.055 (90 values over 30 samples) | schematic | met |
 | phase margin of the unity-gain replica amplifier with its real load (`cp_amp_ac.pm_deg`, locked) | ≥ 60 deg | 80.68 to 81.29 (3 values) | 81.66 to 82.18 (3 values) | 81.66 to 82.39 (3 values) | 79.2 to 79.84 (3 values) | schematic | met |
-| locked phase slew after calibration, mean of a rising and a falling phase step (`slew.slew_muis`, locked) | ≥ 0.4 and ≤ 0.62 MUI/s | 0.5635 | 0.5128 | 0.5191 | 0.5568 | transistors, extracted VCO, and the model | met |
+| locked phase slew after calibration, mean of a rising and a falling phase step (`slew.slew_muis`, locked) | ≥ 0.4 and ≤ 0.62 MUI/s | 0.484 | 0.4817 | 0.4987 | 0.5146 | transistors, extracted VCO, and the model | met |
 | sampling errors over the run, scrambled PRBS and pathological patterns (`loop.errors`, locked) | ≤ 0 bits | 0 | 0 | 0 | 0 | transistors, extracted VCO | met |
-| deterministic recovered-clock jitter, noiseless transient (`loop.dj_ui`, locked) | ≤ 0.1 UI p-p | 0.0143 |  |  |  | transistors, extracted VCO | met |
-| supply current while locked, from the transient (`loop.idd_ma`, locked) | ≤ 6 mA | 2.707 |  |  |  | transistors, extracted VCO | met |
-| locked phase slew at the same corner and codes (`slew.slew_error_pct`, locked) | ≤ 15 % | 7.4 | 1.84 | 6.28 | 4.98 | transistors, extracted VCO, and the model | met |
-| jitter-transfer 3 dB point at 0.2 UI p-p input, output jitter taken at the modulation frequency (`model.f3db_mhz`, locked) | ≥ 1.1 and ≤ 1.8 MHz | 1.436 | 1.425 | 1.406 | 1.38 | model | met |
-| time for a 0.5 UI phase step to settle within 0.05 UI (`model.settle_us`, locked) | ≤ 1.5 us | 0.7512 | 0.8542 | 0.8724 | 0.8771 | model | met |
+| deterministic recovered-clock jitter, noiseless transient (`loop.dj_ui`, locked) | ≤ 0.1 UI p-p | 0.016 |  |  |  | transistors, extracted VCO | met |
+| supply current while locked, from the transient (`loop.idd_ma`, locked) | ≤ 6 mA | 2.714 |  |  |  | transistors, extracted VCO | met |
+| locked phase slew at the same corner and codes (`slew.slew_error_pct`, locked) | ≤ 15 % | 12.07 | 7.31 | 2.37 | 2.4 | transistors, extracted VCO, and the model | met |
+| jitter-transfer 3 dB point at 0.2 UI p-p input, output jitter taken at the modulation frequency (`model.f3db_mhz`, locked) | ≥ 1.1 and ≤ 1.8 MHz | 1.425 | 1.416 | 1.436 | 1.399 | model | met |
+| time for a 0.5 UI phase step to settle within 0.05 UI (`model.settle_us`, locked) | ≤ 1.5 us | 0.8245 | 0.8482 | 0.8461 | 0.7626 | model | met |
 | failures of the self-checking bench (`cal_bench.failures`, locked) | ≤ 0 | 0 |  |  |  | RTL | met |
 | outputs unknown after reset (`cal_reset.unknown_outputs`, locked) | ≤ 0 | 0 |  |  |  | RTL | met |
 | clock period at which the flow closes (`cal_flow.period_ns`, locked) | ≤ 10 ns | 6.5 |  |  |  | routed netlist | met |
 | on-chip variation derate in the flow's timing (`cal_flow.derate_pct`, locked) | ≥ 5 % | 5 |  |  |  | routed netlist | met |
-| worst setup slack, slow and fast corners (`cal_flow.setup_slack_ns`, locked) | ≥ 0 ns | 0.1251 |  |  |  | routed netlist | met |
-| worst hold slack, slow and fast corners (`cal_flow.hold_slack_ns`, locked) | ≥ 0 ns | 0.0937 |  |  |  | routed netlist | met |
+| worst setup slack, slow and fast corners (`cal_flow.setup_slack_ns`, locked) | ≥ 0 ns | 0.5684 |  |  |  | routed netlist | met |
+| worst hold slack, slow and fast corners (`cal_flow.hold_slack_ns`, locked) | ≥ 0 ns | 0.1074 |  |  |  | routed netlist | met |
 | violations left after detailed routing (`cal_flow.route_violations`, locked) | ≤ 0 | 0 |  |  |  | routed netlist | met |
-| slew within 10% of 0.5 MUI/s (`slew.slew_muis`, locked) | ≥ 0.45 and ≤ 0.55 MUI/s | 0.5635 | 0.5128 | 0.5191 | 0.5568 | transistors, extracted VCO, and the model | missed (stretch) |
-| jitter peaking (`model.peaking_db`, locked) | ≤ 0.1 dB | 0.0061 | 0.0083 | 0.0046 | 0.0071 | model | met (stretch) |
-| jitter-transfer 3 dB point at 0.2 UI p-p after the temperature moves to the opposite extreme, band and trim kept (`model_moved.f3db_moved_mhz`) | ≥ 1.1 and ≤ 1.8 MHz | 1.46, 1.46 | 1.509 | 1.289 | 1.537 | model | met |
-| cycle slips over a full pathological line started 100 ppm off, at both signs and two integral enable phases (`model.path_slips`) | ≤ 0 slips | 4 | 4 | 8 | 0 | model | missed, pending |
-| after a hold without data that leaks vint for the equivalent of seconds, the calibration pulls again and the loop locks when data arrives (`model.late_locked`) | ≥ 1 | 1 | 1 | 1 | 1 | model | met |
+| slew within 10% of 0.5 MUI/s (`slew.slew_muis`, locked) | ≥ 0.45 and ≤ 0.55 MUI/s | 0.484 | 0.4817 | 0.4987 | 0.5146 | transistors, extracted VCO, and the model | met (stretch) |
+| jitter peaking (`model.peaking_db`, locked) | ≤ 0.1 dB | 0.006 | 0.0045 | 0.0038 | 0.0087 | model | met (stretch) |
+| jitter-transfer 3 dB point at 0.2 UI p-p after the temperature moves to the opposite extreme, band and trim kept (`model_moved.f3db_moved_mhz`) | ≥ 1.1 and ≤ 1.8 MHz | 1.411, 1.408 | 1.489 | 1.304 | 1.583 | model | met |
+| cycle slips over a full pathological line started 100 ppm off, at both signs and two integral enable phases (`model.path_slips`) | ≤ 0 slips | 4 | 10 | 8 | 0 | model | missed, pending |
+| data that arrives after a gap with vint moved 600 ppm off at either sign, 450 ppm off at either sign, or leaked for the equivalent of 2 s; cal_done high through the arrival and the locked segments and no slip once locked, in every case (`model.late_locked`) | ≥ 1 | 1 | 1 | 1 | 1 | model | met |
+| cycle slips over four check-field lines (PLL words with blanking, timing references and CRC) started 60 ppm off the tracked state, at both signs (`model.service_slips`) | ≤ 0 slips | 0 | 0 | 0 | 0 | model | met |
+| check-field lines arriving after a gap with vint 480 ppm off, at both signs; lines after the first with a slip or with cal_done low (`model.acquire_unlocked_lines`) | ≤ 0 lines | 4 | 5 | 5 | 2 | model | missed, pending |
+| vint moved 600 ppm off at either sign while data is absent, so cal_done drops and the pull repeats; the fewer drops of the two cases (`model.late_cal_drops`) | ≥ 1 drops | 1 | 1 | 1 | 1 | model | met |
+| up/down mismatch over 0.5 to 1.2 V output at trim 0, 16 and 31, a third of the specification's 3 %, so that random mismatch has the rest (`cp_match.mismatch_pct`) | ≤ 1 % | 0.04408 to 0.2754 (3 values) | 0.04179 to 0.3712 (3 values) | 0.04083 to 0.3455 (3 values) | 0.04917 to 0.2637 (3 values) | schematic | met |
 | net charge error per event under alternating decisions, as a share of one integral event (`cp_pulse.error_pct`) | ≤ 5 % | 0.556 | 1.299 | 2.128 | 1.283 | schematic | met |
 | phase margin of the buffer that holds the integral cells' idle node, with its 20 pF (`cp_amp_ac.pm_dump_deg`) | ≥ 60 deg | 80.2 to 80.84 (3 values) | 81.22 to 81.78 (3 values) | 81.22 to 81.99 (3 values) | 78.64 to 79.32 (3 values) | schematic | met |
 | replica amplifier's vref against vint at 0.5, 0.85 and 1.2 V, pump idle at trim 16 (`cp_amp_ac.follow_mv`) | ≤ 0.5 mV | 0.02515 to 0.1402 (3 values) | 0.03998 to 0.1839 (3 values) | 0.05746 to 0.3218 (3 values) | 0.003822 to 0.157 (3 values) | schematic | met |
@@ -93,6 +97,8 @@ not measured, and a stretch row is judged but gates nothing.
 | largest frequency step between neighbouring band codes around the selected band; a step that does not rise prints negative and fails (`vco_tune.band_step_pct`) | ≤ 6 % | 3.94 | 2.24 | 2.25 | 4.59 | extracted VCO | met |
 | start-up from the latched state and from a supply ramp, to eight phases in order (`vco_start.start_ns`) | ≤ 100 ns | 1.424 to 10.57 (60 values over 30 samples) | 0.9122 to 10.73 (60 values over 30 samples) | 1.385 to 10.9 (60 values over 30 samples) | 2.141 to 10.35 (60 values over 30 samples) | extracted VCO | met |
 | largest step error of the band DAC's current between neighbouring codes, against the mean step; half an LSB keeps every step rising (`vco_band_dac.dnl_max`) | ≤ 0.5 LSB | 0.08027 to 0.2417 (30 samples) | 0.1581 to 0.2818 (30 samples) | 0.1618 to 0.2508 (30 samples) | 0.06531 to 0.2214 (30 samples) | extracted VCO | met |
+| start frequency at the model's band, trim and vint, against 742.5 MHz, before any secant step (`loop.start_ppm_model`) | ≥ -1000 and ≤ 1000 ppm | -415.6 | -282.5 | 207.4 | -213.5 | transistors, extracted VCO | met |
+| start frequency at the model's band, trim and vint, against 742.5 MHz, before any secant step (`slew.start_ppm_model`) | ≥ -1000 and ≤ 1000 ppm | -415.6 | -282.5 | 207.4 | -213.5 | transistors, extracted VCO, and the model | met |
 
 The drawn VCO core alone, from its own configuration (DRC, LVS, extraction and the bench below;
 the run's verdict was PASS):

@@ -561,6 +561,33 @@ both benches. The `slew` run at 2.5 ps was stopped before its ramps ended, to le
 CI, so 5 ps is shown converged on `loop` alone. The `slew` runs above use the scrambler with taps 5
 and 9 and the `loop` runs the one before, so the two benches' columns are not one tree.
 
+## CI wall time
+
+The clean-clone run of `.ci/run` took 90.0 and 76.3 min at 8f6b31a and 72cdbc2, and 77.1 min at
+756d3f6 (04:04 to 05:21 UTC), against an aim of 75. Each bench's runs are packed onto the 8 cores,
+so the wall time follows the CPU time of the whole run, and it moves by several per cent from run to
+run with the machine: at 756d3f6 `loop` and `slew` took 5 % longer a run than at 72cdbc2, although
+each made one start check fewer. Three pieces of work did not serve their rows and were taken out.
+
+- `vco_start` ran every sample for 120 ns, while the latest of its 240 starts at 756d3f6 came at
+  10.9 ns. A 40 ns run comes first now, and the full 120 ns run follows, from the beginning, only
+  where a copy has not started. Run with signoff's start-up file, a sample forced through both runs
+  (first run cut to 5 ns) prints the same start times as its 120 ns run in the clean-clone run, to
+  the digit (ss_1v62_m40 sample 8, 2.19453 and 10.7306 ns), so the second run draws the same
+  mismatch; run without that file, ngspice read another draw for the same deck. The 62
+  figures of `signoff sim` at ss_1v62_m40 equal those of the clean-clone run.
+- The charge-pump fault ran its 120 mismatch samples one after another in the fault run (9.6 min at
+  72cdbc2). It is judged on a nominal row, `cp_mismatch_systematic` (at most 1 %, 0.26 to 0.37 %
+  at 756d3f6; 9.8 % under the fault), and took 26 s.
+- The loop-filter fault reran the model bench at four corners (6.0 min at 756d3f6). It is judged on
+  `slew_moved` (0.749 MUI/s at ff_1v98_85 under the fault, against at most 0.62).
+
+The VCO table through `cp_bias` already took one start check out of every `loop` and `slew` run.
+The step of the locked runs stays at 5 ps ("Whole-circuit maximum step" above).
+With those three out, the clean-clone run at b0d6a43 took 67.2 min (06:08 to 07:15 UTC), with
+the figures of the run at 756d3f6 in every row of the README's results table; the faults took
+249 s against 361.
+
 ## Customer's model commands as written
 
 In a clean clone `make cal CORNER=ss_1v62_m40` stopped after the model bench, because `signoff sim`
