@@ -213,7 +213,7 @@ groups {
     mirrors 123.5 -0.7 {vdd pbias nbias nfold ibias ntail nctat_in nctat nsum}
     mirror_gates 140.01 0.7 {pbias ibias nctat sb}
     stage_supply_low 145.0 -0.7 {pbias nbias vss vdd}
-    ring 179.9 1.0 {vss p1 n1 p2 n2 p3 n3 p4 n4}
+    ring 179.9 1.0 {vss p1 n2 p3 n4 n1 p2 n3 p4}
     ring_top 188.9 1.0 {vss}
     stage_supply_high 223.8 0.7 {pbias nbias vss vdd}
 }
@@ -225,7 +225,9 @@ set columns {
 
 # Stages 1 and 3 stand above the ring channel and 2 and 4 upside down below it, 1 um to the right
 # so that no two stubs meet. Every link joins an upper and a lower port and its track spans the
-# whole channel, so all eight ring nodes carry the same wire.
+# whole channel, so all eight ring nodes carry the same wire. Neighbouring tracks are 45 degrees
+# apart in phase; with a stage's input beside its output or a node beside its complement, the
+# Miller effect on the coupling cost 7 % of the top band's frequency.
 foreach {stage x y orient in_p in_n out_p out_n} {
     1 14 189.9 0 n4 p4 p1 n1
     2 15 178.9 v p1 n1 p2 n2
