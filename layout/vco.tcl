@@ -165,10 +165,10 @@ groups {
 
 set row {ports 2.8 lower 13.91}
 set switches {
-    input_p pfet_01v8 9 -1.83 {in_p spp out_p vdd}
-    keeper_p pfet_01v8 3 -3.91 {out_n spp out_p vdd}
-    keeper_n nfet_01v8_lvt 1.5 -7.09 {out_n snp out_p vss}
-    input_n nfet_01v8_lvt 4.5 -9.17 {in_p snp out_p vss}
+    input_pmos pfet_01v8 9 -1.83 {in_p spp out_p vdd}
+    keeper_pmos pfet_01v8 3 -3.91 {out_n spp out_p vdd}
+    keeper_nmos nfet_01v8_lvt 1.5 -7.09 {out_n snp out_p vss}
+    input_nmos nfet_01v8_lvt 4.5 -9.17 {in_p snp out_p vss}
 }
 foreach {side sign orient swap} {
     left 1 v {}
@@ -182,7 +182,8 @@ foreach {side sign orient swap} {
 }
 rect nwell -4.175 2.935 4.175 13.775
 
-# The two starvers of each type share one device, their drains in the order A B B A.
+# The two starvers of each type share one device, their drains in the order A B B A. The NMOS
+# pair is split in two mirrored halves of eight 2.8 um fingers.
 set row {bias 33.21 upper 23.09}
 mos starve_p pfet_01v8_lvt 8 0.35 8 -3.13 23.5 0 {pbias vdd spp vdd spn vdd spn vdd spp vdd vdd}
 mos starve_n_left nfet_01v8_lvt 2.8 0.35 8 -9.99 23.5 0 {nbias vss snp vss snn vss snn vss snp vss vss}
@@ -226,8 +227,9 @@ set columns {
 # Stages 1 and 3 stand above the ring channel and 2 and 4 upside down below it, 1 um to the right
 # so that no two stubs meet. Every link joins an upper and a lower port and its track spans the
 # whole channel, so all eight ring nodes carry the same wire. Neighbouring tracks are 45 degrees
-# apart in phase; with a stage's input beside its output or a node beside its complement, the
-# Miller effect on the coupling cost 7 % of the top band's frequency.
+# apart in phase. With a stage's input beside its output, or a node beside its complement, the
+# Miller effect on the coupling cost 7 % of the top band's frequency (vco_ring at tt_1v80_27,
+# extracted).
 foreach {stage x y orient in_p in_n out_p out_n} {
     1 14 189.9 0 n4 p4 p1 n1
     2 15 178.9 v p1 n1 p2 n2
