@@ -1,5 +1,8 @@
 * VCO band DAC linearity: the VCO's supply current at each of the sixteen band codes, ring held
 
+* cp_bias is not a library cell, so signoff does not supply it. The pump's file brings it in.
+.include $ROOT/cells/cp.spice
+
 * Every ring node is held at 0 V, so each stage's PMOS starver drives its saturated current into
 * it: the supply current moves with the band code through the DAC's units, the starver bias diodes
 * and the eight starvers, as the ring's speed does. (In DC the ring has no latched state that holds
@@ -7,7 +10,10 @@
 * draws.
 vsup vdd 0 {vdd}
 vctl vctrl 0 {vdd/2}
-ibias ibias 0 10u
+
+* bias as in the core: 20 uA into the pump's bias master, its copy into the VCO
+ibias_src vdd ibias_in 20u
+xbias 0 ibias_in ibias cp_bias
 vb0 band0 0 0
 vb1 band1 0 0
 vb2 band2 0 0

@@ -1,9 +1,16 @@
 * VCO start-up from the latched state and from a supply ramp
 
+* cp_bias is not a library cell, so signoff does not supply it. The pump's file brings it in.
+.include $ROOT/cells/cp.spice
+
+* Each copy's VCO is biased as in the core, through its own copy of the pump's bias cell
+* with 20 uA into the master.
+
 * copy a: latched, each true node equal to its complement, alternating around the ring
 vsup_a vdd_a 0 {vdd}
 vctl_a vctrl_a 0 0
-ibias_a ibias_a 0 10u
+ibias_src_a vdd_a ibias_in_a 20u
+xbias_a 0 ibias_in_a ibias_a cp_bias
 xvco_a vdd_a 0 vctrl_a ibias_a 0 0 0 vdd_a a_p1 a_n1 a_p2 a_n2 a_p3 a_n3 a_p4 a_n4 vco
 xbuf_a vdd_a 0 a_p1 a_n1 a_p2 a_n2 a_p3 a_n3 a_p4 a_n4 a_ck0 a_ck90 a_ck180 a_ck270 clk_buf
 * clock loads: latch 15 fF, mux 10 fF, divider and retiming 20 fF, wire 10 fF each
@@ -16,9 +23,10 @@ ca270 a_ck270 0 25f
 * copy b: supply ramp in reset, band 8, vmid_en low and vint at 0 V
 * In the core the replica amplifier buffers vint onto vref. A wire stands in for it
 * here, so vctrl sees R to the 220 pF of vint and vref together.
-* The bias current ramps with the supply, as the charge pump's mirror would give it.
+* The reference ramps with the supply into the pump's bias master, as in the core.
 vsup_b vdd_b 0 pwl(0 0 10n {vdd})
-ibias_b ibias_b 0 pwl(0 0 10n 10u)
+ibias_src_b vdd_b ibias_in_b pwl(0 0 10n 20u)
+xbias_b 0 ibias_in_b ibias_b cp_bias
 xlf_b vdd_b 0 vctrl_b vint_b vint_b 0 loop_filter
 xvco_b vdd_b 0 vctrl_b ibias_b 0 0 0 vdd_b b_p1 b_n1 b_p2 b_n2 b_p3 b_n3 b_p4 b_n4 vco
 xbuf_b vdd_b 0 b_p1 b_n1 b_p2 b_n2 b_p3 b_n3 b_p4 b_n4 b_ck0 b_ck90 b_ck180 b_ck270 clk_buf

@@ -1,8 +1,14 @@
 * VCO V-to-I gain over the control range
 
+* cp_bias is not a library cell, so signoff does not supply it. The pump's file brings it in.
+.include $ROOT/cells/cp.spice
+
 vsup vdd 0 {vdd}
 vctl vctrl 0 0.8
-ibias_src ibias 0 10u
+
+* bias as in the core: 20 uA into the pump's bias master, its copy into the VCO
+ibias_src vdd ibias_in 20u
+xbias 0 ibias_in ibias cp_bias
 xvco vdd 0 vctrl ibias 0 0 0 vdd p1 n1 p2 n2 p3 n3 p4 n4 vco
 
 * preset, from the loop filter alone
@@ -10,10 +16,11 @@ ven vmid_en 0 {vdd}
 xlf vdd 0 lf_vctrl vint vint vmid_en loop_filter
 
 * The V-to-I's output is the current of the four master units. A bench copy of one unit, held
-* at the masters' gate and drain voltage, reads it on any view of the VCO.
+* at the masters' gate and drain voltage, reads it on any view of the VCO. The copy must be
+* drawn as the DAC units are, or the gain reads wrong while the ratios still hold.
 ecopy copy 0 xvco.nsum 0 1
 vsense copy copy_d 0
-xunit copy_d copy_d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xunit copy_d copy_d 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .control
 set num_threads=1
