@@ -17,7 +17,7 @@ xlf vdd 0 lf_vctrl vint vint vmid_en loop_filter
 
 * The V-to-I's output is the current of the four master units. A bench copy of one unit, held
 * at the masters' gate and drain voltage, reads it on any view of the VCO. The copy must be
-* drawn as the DAC units are, or the gain reads wrong while the ratios still hold.
+* drawn as the DAC units are, because a unit of another size reads another gain and spread.
 ecopy copy 0 xvco.nsum 0 1
 vsense copy copy_d 0
 xunit copy_d copy_d 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
