@@ -11,10 +11,11 @@ vss vss 0 0
 .include $ROOT/cells/bbpd.spice
 
 * ring phases at 742.5 MHz
-* Rail to rail with 10-90 % edges of 330 ps rising and 213 ps falling, as the extracted VCO's
-* nodes read at 742.5 MHz at tt_1v80_27 behind clk_buf (285 and 165 ps at ss_1v62_m40, so the
-* slower tt edges stand for every corner). The ramps below are those edges over 80 % of the swing.
-* Rising order is p1 n2 p3 n4 n1 p2 n3 p4, an eighth of a period apart, and ck0 follows p1.
+* The sources swing rail to rail with 10-90 % edges of 330 ps rising and 213 ps falling. We
+* measured these once on the extracted VCO at 742.5 MHz with clk_buf on its nodes, at tt_1v80_27
+* (285 and 165 ps at ss_1v62_m40), and the slower tt edges stand for every corner. The ramps
+* below are those edges stretched over the whole swing. Rising order is p1 n2 p3 n4 n1 p2 n3 p4,
+* an eighth of a period apart, and ck0 rises with p1.
 .param ring_rise=412p ring_fall=266p ring_high={period/2 - ring_rise/2 - ring_fall/2}
 .param ring_start={370p - ring_rise/2} eighth={period/8}
 vp1 p1 0 pulse(0 {vdd} {ring_start} {ring_rise} {ring_fall} {ring_high} {period})
@@ -28,6 +29,8 @@ vp4 p4 0 pulse(0 {vdd} {ring_start + 7*eighth} {ring_rise} {ring_fall} {ring_hig
 xclk vdd vss p1 n1 p2 n2 p3 n3 p4 n4 ck0 ck90 ck180 ck270 clk_buf
 
 * the core's other loads on ck0
+* ck0 carries the most gate of the four outputs, so its edge is the slowest that a sampler sees.
+* The other three samplers are left out, since nothing of theirs reaches ck0.
 * The hold latches and retiming flops take their data from the next-stage gates, so they
 * switch every cycle as the decisions do. The mux reads the latch's own outp as d_a.
 xhold_d vdd vss ln3 ck0 ck180 d_b d180hb bbpd_latch
@@ -85,7 +88,7 @@ xln8 ln4 outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 set num_threads=1
 save ck0 outp outn inp inn refp refn
 
-* A 5 ps step limit keeps resolve_ps within 1 ps of a 2 ps limit, in about half the time.
+* A 5 ps step limit moves resolve_ps by under 1 ps against a 2 ps limit and saves a third of the run.
 tran 2p 6.2n 0 5p
 
 * cycles 2 and 3, one of each sign, each timed from ck0 at the latch to 90 % swing of the
