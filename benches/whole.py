@@ -31,6 +31,9 @@ RING_HIGH = RING_NODES[2:6]
 SCAN_STOP = 25e-9
 SCAN_SETTLE = 4e-9
 LOCK_BISECTIONS = 3
+QUAD_STOP = 30e-9
+QUAD_SETTLE = 8e-9
+CLOCKS = ("ck0", "ck90", "ck180", "ck270")
 DECISIONS = ("up_a", "dn_a", "up_b", "dn_b")
 SLEW_TARGET = 0.5e6
 DENSITY = 0.5
@@ -225,6 +228,42 @@ def lock_phase(run, band, trim, vint, at_zero):
         else:
             high = middle
     return ((low + high) / 2) % 1.0
+
+
+def quadrature(run, band, trim, vint):
+    """Quadrature and duty cycle of the four clocks as the core loads them, detector off and data
+    running: each later phase's mean rising-edge error against k quarter periods after ck0 (ps),
+    and each phase's mean high time over the period (%)."""
+    bits = pattern.line_bits(scrambled=int(QUAD_STOP / UI) + 4, stretch=0)
+    body = core(run, code_bits(band, trim, pd_en=0), vint, data_sources(bits, lambda t: 0.0))
+    vectors = [f"v(xcore.{clock})" for clock in CLOCKS]
+    # A 2 ps step, because the errors sought are a few ps.
+    control = "\n".join([
+        "save " + " ".join(vectors),
+        f"tran 2p {QUAD_STOP * 1e9:.1f}n 0 2p",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata quadrature.txt " + " ".join(vectors),
+    ])
+    run.simulate("quadrature", run.deck("clock quadrature in the core", body, control))
+    time, wave = read_table(run.folder / "quadrature.txt", list(CLOCKS))
+    rises = {clock: phase.crossings(time, wave[clock], run.vdd / 2, "rise") for clock in CLOCKS}
+    falls = {clock: phase.crossings(time, wave[clock], run.vdd / 2, "fall") for clock in CLOCKS}
+    reference = rises["ck0"][rises["ck0"] > QUAD_SETTLE]
+    if len(reference) < 10:
+        raise phase.MeasureError(f"quadrature: {len(reference)} ck0 edges after the settling time")
+    period = np.mean(np.diff(reference))
+    reference = reference[:-2]
+
+    def next_edge(edges, times):
+        return np.array([edges[edges > t][0] for t in times])
+
+    errors = {clock: np.mean(next_edge(rises[clock], reference) - reference) - k * period / 4
+              for k, clock in enumerate(CLOCKS) if k}
+    duty = {}
+    for clock in CLOCKS:
+        starts = rises[clock][rises[clock] > QUAD_SETTLE][:-2]
+        duty[clock] = np.mean(next_edge(falls[clock], starts) - starts) / period
+    return errors, duty
 
 
 def pump_step(run, vint):
