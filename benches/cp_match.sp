@@ -1,4 +1,4 @@
-Charge pump up/down mismatch over output voltage at trim 0, 16 and 31
+Charge pump up/down mismatch of the proportional and integral outputs over output voltage at trim 0, 16 and 31
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -52,17 +52,28 @@ foreach code 0 16 31
   dc vout 0.5 1.2 0.175
   set up_plot = $curplot
   let up_ctrl = -i(vmeas_ctrl)
+  let up_int = -i(vmeas_int)
 
   alter vfu dc = 0
   alter vfd dc = $logic_high
   dc vout 0.5 1.2 0.175
   let down_ctrl = i(vmeas_ctrl)
+  let down_int = i(vmeas_int)
   let up_ctrl = {$up_plot}.up_ctrl
+  let up_int = {$up_plot}.up_int
 
   let mismatch_pct = vecmax(abs(up_ctrl - down_ctrl) / (up_ctrl + down_ctrl) * 200)
   if vecmin(up_ctrl) > 1u
     if vecmin(down_ctrl) > 1u
       print mismatch_pct
+    end
+  end
+
+  * integral output, about a tenth of the proportional current
+  let int_mismatch_pct = vecmax(abs(up_int - down_int) / (up_int + down_int) * 200)
+  if vecmin(up_int) > 0.1u
+    if vecmin(down_int) > 0.1u
+      print int_mismatch_pct
     end
   end
 end

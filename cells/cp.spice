@@ -48,7 +48,7 @@ xmnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 
 * One lane: proportional half-current cell into vctrl and integral cell into vint.
 * Sources and cascodes sit in the lane so that every lane draws its own mismatch.
-.subckt cp_lane vdd vss vbp vcp vbn vcn up dn int_gate pd_en force_up force_dn vctrl vint vref vdump
+.subckt cp_lane vdd vss vbp vcp vbn vcn vbni up dn int_gate pd_en force_up force_dn vctrl vint vref vdump
 
 * decisions
 xup vdd vss pd_en up force_up up_off cp_aoi21
@@ -87,8 +87,10 @@ xmnds1 vctrl dn_on nd_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xmnds2 vref dn_off nd_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmndd vctrl dn_off vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* integral up source, Icp/20
-xmiu iu_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* integral up source, Icp/20 and about an eighth more, the rate the loop was set up with
+* l=20 keeps it in the model bin of the PMOS reference (w of 7 um and more, l up to 20.2 um),
+* so its share of the reference moves little with corner and trim.
+xmiu iu_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=20 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xmiuc iu_d vcp iu_s vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * integral switches and dummies at the minimum width, since their channel charge is a
@@ -97,8 +99,8 @@ xmius1 vint int_up_off iu_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmius2 vdump int_up_on iu_d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmiud vint int_up_on vint vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* integral down sink, Icp/20; w=6.8 rather than 6 matches the up source
-xmid id_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.8 l=15 ad=1.972 as=1.972 pd=14.38 ps=14.38
+* integral down sink, a copy of the integral NMOS reference
+xmid id_s vbni vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=20 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xmidc id_d vcn id_s vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmids1 vint int_dn_on id_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmids2 vdump int_dn_off id_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -264,6 +266,19 @@ xmpnc vbn vcp pn_s vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 xmnr nr_s vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmnrc vbn vcn nr_s vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* integral NMOS reference, fed by two copies of a lane's integral up source and cascode
+* The integral sinks copy the integral sources here, not the proportional reference, because
+* no sizing held the two ratios to their own references together across corners and trims.
+* Two copies halve this branch's share of the random mismatch.
+xmpi1 pi_s1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=20 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xmpic1 vbni vcp pi_s1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmpi2 pi_s2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=20 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xmpic2 vbni vcp pi_s2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmni1 ni_s1 vbni vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=20 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xmnic1 vbni vcn ni_s1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmni2 ni_s2 vbni vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=20 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xmnic2 vbni vcn ni_s2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
 * cascode gate bias, 1 uA each
 * The diodes run at four (PMOS) and ten (NMOS) times the current density of the lane
 * sources, which leaves the sources 0.17 to 0.22 V, just above saturation.
@@ -277,8 +292,8 @@ xiei vdd vss int_en int_en_n cp_inv
 xieg vdd vss int_en_n int_hold int_gate cp_nor2
 
 * lanes
-xlane_a vdd vss iref vcp vbn vcn up_a dn_a int_gate pd_en force_up force_dn vctrl vint vref vdump cp_lane
-xlane_b vdd vss iref vcp vbn vcn up_b dn_b int_gate pd_en force_up force_dn vctrl vint vref vdump cp_lane
+xlane_a vdd vss iref vcp vbn vcn vbni up_a dn_a int_gate pd_en force_up force_dn vctrl vint vref vdump cp_lane
+xlane_b vdd vss iref vcp vbn vcn vbni up_b dn_b int_gate pd_en force_up force_dn vctrl vint vref vdump cp_lane
 
 * replica amplifier
 xamp_bias vdd vss ibias vbna vbpa vcpa vcna cp_amp_bias
