@@ -610,3 +610,61 @@ because a row with a statistic is written as "tt_1v80_27, 3sigma of 30 samples" 
 read with its comma. It called `model_moved` a schematic run. The generator now takes stretch states
 from the run's own table, reads the corner up to the first space or comma and fails on any other
 place, and names `model_moved` a model run.
+
+## Clock quadrature in the core
+
+In the core the clock buffer's four outputs drove very different gate loads (about 42 µm of gate on
+ck0, 13.8 µm on ck180 and 7 µm on ck90 and ck270), while its load pads assumed 45 fF on ck0 and
+equal delays everywhere. A scratch run of the core with the detector off at tt_1v80_27 (the start
+check's deck from the clean-clone run at b0d6a43, 2 ps steps, clocks saved) put ck90, ck180 and
+ck270 at -7.1, -17.2 and -19.6 ps from a quarter, half and three quarters of the period. Of that,
+ck0's own buffer was about 9 ps late, and the drawn ring gave +1.7, -6.4 and -10.3 ps, because
+ring nodes n1 to n3 carried 27 to 28 fF of wiring against 22.5 to 24 fF on p1 to p3.
+
+The output drivers are now sized for their loads (12/6 µm on ck0, 5.6/2.8 on ck180, 4/2 on ck90 and
+ck270), every second inverter is 3/1.5 µm and carries dummy gates up to the ck0 driver's 18 µm, and
+the pads are gone. A first try that also scaled the second inverters down to 0.84/0.42 µm left ck90
+38 ps late at ss_1v62_m40, because the narrow NMOS loses drive cold and at low supply, so every
+NMOS in the second and third stages stays at 1.5 µm or more. Scratch runs on the old drawing then
+matched the four buffer delays within 3 ps at tt_1v80_27, ss_1v62_85 and ff_1v98_85. The new
+drawing's stage is mirror-symmetric (ring nodes at 25.4 to 26.1 fF of wiring), and `vco_tune` at
+tt_1v80_27 on branch i13 read ck90, ck180 and ck270 at -1.11, +2.83 and -0.80 ps, duty cycles 52.8 to
+53.1 %.
+
+## VCO layout script
+
+The drawing script had grown a rectangle merger, a spacing engine, a row placer and a channel
+router (612 code lines). It is now 273 code lines of placement lists and wires by coordinates, with
+the stage drawn once, its right half the mirror of its left with p and n exchanged, and placed four
+times in folded order. The first ring channel ordered its tracks p1 n1 p2 n2, so each node ran
+beside its complement, and the Miller effect of about 4 fF of coupling a pair slowed the top band by
+7 % (878.8 against 943.6 MHz at tt_1v80_27 in `vco_ring`). The tracks are now ordered p1 n2 p3 n4 n1
+p2 n3 p4, so neighbours are 45 degrees apart, and the top band reads 949.9 MHz. Two DRC errors on the
+way: a gate strap thinner than its pads left a metal1 notch, and the MIM caps' via stacks had a
+metal3 pad under minimum area. At ss_1v62_m40 `vco_coverage_moved` now reads 0.6354 V against
+0.6726 V before, inside its 0.6 V floor with less margin.
+
+## Charge pump's integral output
+
+`cp_match` read only the proportional output. Read on the integral output too, the up/down mismatch
+was 3.4 to 6.2 % nominally at ss_1v62_m40, because the integral sink and source (w=6.8 and 6, l=15)
+sat in another model bin from their references (l=10), and the w=6.8 correction held at one corner
+only. The integral sinks now copy an integral NMOS reference fed by two copies of a lane's integral
+source and cascode, and the integral devices are w=8.4 l=20, in the reference's bin. Nominal integral
+mismatch is now 0.03 to 0.20 % at the four corners, and 1.19 % at worst in 10 samples at ss_1v62_m40.
+
+`cp_pulse` at vint 0.5, 0.85 and 1.2 V and trims 0, 16 and 31 misses its 5 % at three corners (9.23 %
+at ss_1v62_m40, trim 0, vint 1.2 V). The error is a nearly fixed 0.03 fC for each up-and-down pair,
+so it weighs most against the 0.3 fC event at trim 0. Switches at 0.84 µm with 0.42 µm dummies made
+it worse (16.4 %), and removing the dummies moved the miss to another corner (5.8 % at ss_1v62_85).
+It stays in the pending list. The likely fix is integral switches that stay in strong inversion
+over 0.5 to 1.2 V at 1.62 V, or a larger integral event at trim 0.
+
+## Block benches closer to the core
+
+`vco_vtoi` read the V-to-I current through a w=1 l=1 copy of a DAC unit that is 1.5 by 1.5 µm, so its
+gain and spread were both misread (17.62 µA/V and 7.41 % against 19.81 µA/V and 3.95 % at tt_1v80_27
+with the same bias). It copies the real unit now. The VCO's block benches bias it through `cp_bias`,
+as the core does. The StrongARM bench clocked its latch from an inverter with 50 ps edges; it is now
+the ck0 sampler of a `clk_buf` with the core's other ck0 loads, and each of its measurements is
+checked, since a failed clock measurement had printed a `resolve_ps` of -1e12 on a truncated run.
