@@ -1,6 +1,7 @@
 """Real-number model at one corner: parameters from block benches, calibration by the FSM's RTL,
-then jitter transfer, step recovery, slew, pathological lines and late data; with the argument
-`moved`, the jitter transfer after the temperature moves with band and trim kept."""
+then jitter transfer, step recovery, slew, pathological lines and late data, and the jitter
+transfer after the temperature moves to the opposite extreme with band and trim kept. One bench
+does both, so that the corner's parameters are measured once."""
 
 import json
 import os
@@ -130,7 +131,9 @@ def held(segment):
 def main():
     corner = Corner()
     measured, binary = corner_parameters(corner)
-    model_figures(corner.folder, binary)
+    band = model_figures(corner.folder, binary)
+    for new_temp in moved_temperatures(corner.temp):
+        moved(corner, binary, band, new_temp)
 
 
 def model_figures(folder, binary):
@@ -172,6 +175,7 @@ def model_figures(folder, binary):
 
     pathological_figures(segments, groups)
     late_figures(segments, result.kicks, groups["late"])
+    return locked["band"]
 
 
 def pathological_figures(segments, groups):
@@ -218,20 +222,10 @@ def late_figures(segments, kicks, late):
     print(f"late_locked = {int(passed)}")
 
 
-def main_moved():
-    """The corner's calibration, then each move to the opposite temperature extreme."""
-    corner = Corner()
-    measured, binary = corner_parameters(corner)
-    calibrated = loop_model.calibrate(corner.folder / "calibration", measured, binary=binary)
-    print(f"band = {calibrated['band']}")
-    print(f"trim = {calibrated['trim']}")
-    for new_temp in moved_temperatures(corner.temp):
-        moved(corner, binary, measured, calibrated["band"], new_temp)
-
-
-def moved(corner, binary, measured, band, new_temp):
+def moved(corner, binary, band, new_temp):
     """Calibrate at the corner, then move the circuit to the other temperature over MOVE_S with data
-    present and band and trim kept, and sweep the jitter transfer there."""
+    present and band and trim kept, and sweep the jitter transfer there; the band calibrated at the
+    corner has its tuning curve measured at the new temperature."""
     folder = corner.folder
     tag = f"t{new_temp:+.0f}"
     other = params.measure(corner.header, corner.netlist, folder, corner.vdd, temp=new_temp,
@@ -256,6 +250,6 @@ def moved(corner, binary, measured, band, new_temp):
 
 if __name__ == "__main__":
     try:
-        main_moved() if sys.argv[1:] == ["moved"] else main()
+        main()
     except (MeasureError, SpiceError, loop_model.ModelError) as error:
         sys.exit(f"error: {error}")

@@ -28,9 +28,12 @@ RING_NODES = ("p1", "n2", "p3", "n4", "n1", "p2", "n3", "p4")
 # Snapshot with p3, n4, n1 and p2 high: at ss_1v62_m40 the operating point converges from this
 # one (and its neighbours), and not from the snapshot with p1 high.
 RING_HIGH = RING_NODES[2:6]
-SCAN_STOP = 25e-9
 SCAN_SETTLE = 4e-9
-LOCK_BISECTIONS = 3
+# Decisions within this time after a step of the input delay may still judge an edge from before it
+# (about two clock cycles of latency, 1.35 ns; the guard is four UI).
+SCAN_GUARD = 2.7e-9
+COARSE_DELAYS = (0.0, 0.25, 0.5, 0.75)
+FINE_POINTS = 7
 QUAD_STOP = 30e-9
 QUAD_SETTLE = 8e-9
 CLOCKS = ("ck0", "ck90", "ck180", "ck270")
@@ -158,9 +161,9 @@ def decisions(time, wave, vdd):
 
 
 def open_loop(run, band, trim, vint, delay, stop, name):
-    """The core with the detector off, vint held and the input at a fixed delay (UI)."""
+    """The core with the detector off, vint held and the input delay (UI) a function of time."""
     bits = pattern.line_bits(scrambled=int(stop / UI) + 4, stretch=0)
-    body = core(run, code_bits(band, trim, pd_en=0), vint, data_sources(bits, lambda t: delay))
+    body = core(run, code_bits(band, trim, pd_en=0), vint, data_sources(bits, delay))
     table = f"{name}.txt"
     vectors = ["v(clk_out)"] + [f"v(xcore.{node})" for node in DECISIONS]
     control = "\n".join([
@@ -173,61 +176,100 @@ def open_loop(run, band, trim, vint, delay, stop, name):
     return read_table(run.folder / table, ["clk_out", *DECISIONS])
 
 
-def start_check(run, band, trim, vint, name):
+class DelayScan:
+    """The input delay held at each of a list of delays in turn, over equal slices of an open-loop
+    run after SCAN_SETTLE: the lock scan's probes, placed one after another in the start check's run
+    instead of each in a run of its own. Each probe's decisions are those after SCAN_GUARD in its
+    slice."""
+
+    def __init__(self, delays, stop):
+        self.delays = list(delays)
+        self.width = (stop - SCAN_SETTLE) / len(self.delays)
+
+    def __call__(self, t):
+        k = int((t - SCAN_SETTLE) // self.width)
+        return self.delays[min(max(k, 0), len(self.delays) - 1)] % 1.0
+
+    def probes(self, time, wave, vdd, ppm):
+        """Each probe's delay, as the input sits against the clock of the snapshot (the clock's
+        frequency error moves it by ppm * t / UI over the run), with its decisions' signs."""
+        times, signs = decisions(time, wave, vdd)
+        found = []
+        for k, delay in enumerate(self.delays):
+            begin = SCAN_SETTLE + k * self.width
+            inside = (times > begin + SCAN_GUARD) & (times <= begin + self.width)
+            drift = ppm * 1e-6 * (begin + (SCAN_GUARD + self.width) / 2) / UI
+            found.append((delay + drift, signs[inside]))
+        return found
+
+
+def start_check(run, band, trim, vint, name, scan):
     """Frequency error of the start, from a line fitted through every clock edge after the first
-    START_SETTLE of a START_STOP open-loop run with the input at zero delay; the run is returned
-    too, as the lock scan's first probe.
+    START_SETTLE of a START_STOP open-loop run, and the run's lock-scan probes (DelayScan).
 
     The running detector moves each edge by up to about 2.5 ps with the data, so two edges 18
     cycles apart read the frequency only to about +-150 ppm; the fit through some 35 edges reads
-    it to about 10 ppm."""
-    time, wave = open_loop(run, band, trim, vint, 0.0, START_STOP, name)
+    it to about 10 ppm. The detector is off, so the input's delay steps do not reach the clock."""
+    time, wave = open_loop(run, band, trim, vint, scan, START_STOP, name)
     edges = phase.crossings(time, wave["clk_out"], run.vdd / 2, "rise")
     edges = edges[edges > START_SETTLE]
     if len(edges) < 30:
         raise phase.MeasureError(f"{name}: {len(edges)} clock edges between {START_SETTLE * 1e9:g} "
                                  f"and {START_STOP * 1e9:g} ns")
-    return (phase.mean_frequency(edges) / F_VCO - 1) * 1e6, (time, wave)
+    ppm = (phase.mean_frequency(edges) / F_VCO - 1) * 1e6
+    return ppm, scan.probes(time, wave, run.vdd, ppm)
 
 
-def majority(time, wave, vdd, name):
-    """+1 when most decisions after the settling time are up, -1 when most are down."""
-    times, signs = decisions(time, wave, vdd)
-    signs = signs[times > SCAN_SETTLE]
-    if len(signs) < 8 or signs.sum() == 0:
-        raise phase.MeasureError(f"{name}: {len(signs)} decisions, sum {signs.sum()}, no clear sign")
-    return 1 if signs.sum() > 0 else -1
-
-
-def detector_sign(run, band, trim, vint, delay, name):
-    """Majority sign of the decisions at this input delay, from a short open-loop run."""
-    time, wave = open_loop(run, band, trim, vint, delay, SCAN_STOP, name)
-    return majority(time, wave, run.vdd, name)
-
-
-def lock_phase(run, band, trim, vint, at_zero):
-    """Input delay, in UI, at which the decisions change from up to down as the delay grows.
+def coarse_quarter(probes):
+    """The quarter UI in which the decisions change from up to down as the delay grows.
 
     Up speeds the clock, which moves the input later against it, so this change is the stable
-    lock point (the other change, half a UI away, is the unstable one). Four delays find the
-    quarter UI that holds it, and bisection narrows it to 1/32 UI. The start check at this vint
-    serves as the probe at zero delay, up to the scan's own length."""
-    probes = [0.0, 0.25, 0.5, 0.75]
-    time, wave = at_zero
-    keep = time <= SCAN_STOP
-    signs = [majority(time[keep], {k: v[keep] for k, v in wave.items()}, run.vdd, "start check")]
-    signs += [detector_sign(run, band, trim, vint, d, f"lock_{n}") for n, d in enumerate(probes) if n]
-    pairs = [n for n in range(4) if signs[n] > 0 and signs[(n + 1) % 4] < 0]
-    if len(pairs) != 1:
-        raise phase.MeasureError(f"decision signs {signs} at delays {probes}: no single lock point")
-    low, high = probes[pairs[0]], probes[pairs[0]] + 0.25
-    for step in range(LOCK_BISECTIONS):
-        middle = (low + high) / 2
-        if detector_sign(run, band, trim, vint, middle % 1.0, f"lock_{4 + step}") > 0:
-            low = middle
-        else:
-            high = middle
-    return ((low + high) / 2) % 1.0
+    lock point (the other change, half a UI away, is the unstable one). A probe whose decisions
+    tie lies at the change itself, and the quarter is centred on it."""
+    signs = [int(np.sign(s.sum())) if len(s) >= 4 else None for _, s in probes]
+    delays = [d for d, _ in probes]
+    n = len(probes)
+    found = []
+    for k in range(n):
+        if signs[k] == 1 and signs[(k + 1) % n] == -1:
+            low = delays[k]
+            high = delays[(k + 1) % n] + (1.0 if (k + 1) % n == 0 else 0.0)
+            found.append((low, high))
+        if signs[k] == 1 and signs[(k + 1) % n] == 0 and signs[(k + 2) % n] == -1:
+            middle = delays[(k + 1) % n] + (1.0 if (k + 1) % n == 0 else 0.0)
+            found.append((middle - 0.125, middle + 0.125))
+    if len(found) != 1 or None in signs:
+        raise phase.MeasureError(f"decision signs {signs} at delays {[f'{d:.3f}' for d in delays]}: "
+                                 "no single lock point")
+    return found[0]
+
+
+def fine_scan(quarter):
+    """FINE_POINTS probes evenly inside the quarter, 1/32 UI apart."""
+    low, high = quarter
+    return DelayScan([low + (high - low) * (k + 1) / (FINE_POINTS + 1) for k in range(FINE_POINTS)], START_STOP)
+
+
+def fine_lock(quarter, probes):
+    """The lock point to within 1/64 UI, as three bisections of the quarter would find it: the
+    middle of the step between probes where a single change from up to down (the quarter's ends up
+    and down) disagrees with the fewest decisions; where neighbouring steps fit equally well (a
+    probe without decisions, or with as many of each), the middle of them all."""
+    low, high = quarter
+    points = [low] + [d for d, _ in probes] + [high]
+    signs = [np.array([])] + [s for _, s in probes] + [np.array([])]
+    if sum(len(s) for s in signs) < 2 * FINE_POINTS:
+        raise phase.MeasureError(f"fine lock scan: {sum(len(s) for s in signs)} decisions")
+    costs = []
+    for change in range(len(points) - 1):
+        wrong = sum(np.count_nonzero(s < 0) for s in signs[:change + 1])
+        wrong += sum(np.count_nonzero(s > 0) for s in signs[change + 1:])
+        costs.append(wrong)
+    best = [n for n, c in enumerate(costs) if c == min(costs)]
+    if best[-1] - best[0] != len(best) - 1:
+        raise phase.MeasureError(f"fine lock scan: changes {best} apart fit equally well (costs {costs})")
+    middle = (points[best[0]] + points[best[-1] + 1]) / 2
+    return middle % 1.0, min(costs)
 
 
 def quadrature(run, band, trim, vint):
@@ -328,24 +370,34 @@ def locked_run(run, name, codes, bits, stop, step=None):
 
 def start_codes(run, with_slew=False):
     """Band, trim and vint from the model's calibration at this corner, then checked on the whole
-    netlist with the detector off and corrected by secant steps; the model's slew too when asked."""
+    netlist with the detector off and corrected by secant steps; the model's slew too when asked.
+
+    The first start check scans the input delay over four quarter UI, and each later one over
+    seven points 1/32 UI apart inside the quarter that holds the lock point; the last check's scan
+    gives the lock phase (a run of its own when the first check already met START_PPM)."""
     measured = params.measure(run.header, run.netlist, run.folder / "params", run.vdd, tag="p")
     model = loop_model.calibrate(run.folder / "model", measured, with_slew=with_slew)
     band, trim, vint = model["band"], model["trim"], model["vint"]
 
     # Secant steps on the whole netlist, the first from the model's own slope.
-    first, run_at_zero = start_check(run, band, trim, vint, "start_check")
-    points = [(vint, first, run_at_zero)]
+    first, probes = start_check(run, band, trim, vint, "start_check", DelayScan(COARSE_DELAYS, START_STOP))
+    quarter = coarse_quarter(probes)
+    points = [(vint, first)]
     slope = model["ppm_per_volt"]
     while abs(points[-1][1]) > START_PPM and len(points) <= SECANT_STEPS:
         if len(points) > 1:
-            (v0, p0, _), (v1, p1, _) = points[-2:]
+            (v0, p0), (v1, p1) = points[-2:]
             slope = (p1 - p0) / (v1 - v0)
-        v, ppm, _ = points[-1]
+        v, ppm = points[-1]
         v -= ppm / slope
-        points.append((v, *start_check(run, band, trim, v, f"start_check{len(points)}")))
-    start, final, run_at_zero = points[-1]
-    lock = lock_phase(run, band, trim, start, run_at_zero)
+        ppm, probes = start_check(run, band, trim, v, f"start_check{len(points)}", fine_scan(quarter))
+        points.append((v, ppm))
+    start, final = points[-1]
+    if len(points) == 1:
+        scan = fine_scan(quarter)
+        time, wave = open_loop(run, band, trim, start, scan, START_STOP, "lock_scan")
+        probes = scan.probes(time, wave, run.vdd, final)
+    lock, misfits = fine_lock(quarter, probes)
     print(f"vmid = {measured['vmid_v']:.4f}")
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -355,5 +407,7 @@ def start_codes(run, with_slew=False):
     print(f"vint_step_mv = {(start - vint) * 1e3:.3f}")
     print(f"secant_steps = {len(points) - 1}")
     print(f"start_ppm = {final:.2f}")
+    print(f"lock_quarter_ui = {quarter[0] % 1.0:.3f}")
     print(f"lock_phase_ui = {lock:.3f}")
+    print(f"lock_scan_misfits = {misfits}")
     return (band, trim, start, lock), model

@@ -4,8 +4,10 @@
 
 * tail and input pair
 * The pair's area sets the offset (3.5 mV threshold sigma per device at 1.5 um2), and its
-* channel charge sets the common-mode kickback into the 0.3 pF pins (7.7 mV at ff, 1.98 V,
-* -40 C). It is 0.3 um long because the kit's mismatch rises steeply below that.
+* channel charge sets the common-mode kickback into the 0.3 pF pins (7.10 mV at ff_1v98_85,
+* 5.12 mV at ss_1v62_m40, clocked from clk_buf's ck0 in the strongarm bench; the ff, 1.98 V,
+* -40 C crossing has not been rerun with that clock). It is 0.3 um long because the kit's
+* mismatch rises steeply below that.
 xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminp dp inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xminn dn inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan and the specification added
 three cases (R11 to R13). A review of the first cut, with its benches run at crossings of the ranges,
-added R14 to R21. A review of the model and the calibration logic added R22 to R28. Each row gives the failing case, its severity, the fix, and the test or run
+added R14 to R21. A review of the model and the calibration logic added R22 to R28, and a review of the transistor cells, the
+plain decks and the drawn VCO added R29 to R33. Each row gives the failing case, its severity, the fix, and the test or run
 that covers it. "Open" means the covering test is not built yet and the case stands in the pending list.
 
 .. list-table::
@@ -237,4 +238,50 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - Kicks to ±600 ppm that must re-pull, arrivals at ±450 ppm that must not, cal_done high through
        every locked segment.
      - Project rows model_late_data and model_late_repull
+     - runs
+   * - R29
+     - Quadrature had no bench and missed the clock buffer's 10 ps budget on the drawn VCO: ck90,
+       ck180 and ck270 sat +1.7, -7.0 and -10.9 ps from a quarter, half and three quarters of the
+       period at tt, because the stage's top row was not mirror-symmetric and the buffers were sized
+       for equal loads while ck0 drives about six times the gate of ck90.
+     - serious
+     - The stage drawn mirror-symmetric (ring nodes within 0.7 fF); the clock buffer's drivers sized
+       for the loads that the core puts on each phase, with dummy gates on the unused outputs.
+     - Project row clock_quadrature (``vco_tune.quad_error_ps``, the core's own clocks, detector off,
+       data running), with each phase's duty cycle printed
+     - runs
+   * - R30
+     - Half of the charge pump was outside its rows: ``cp_match`` read only the proportional output,
+       and ``cp_pulse`` ran at one vint and one trim while the integral switches work near threshold
+       at 1.2 V and 1.62 V.
+     - serious
+     - The integral sinks copy an integral NMOS reference, the integral devices in its model bin;
+       ``cp_pulse`` runs vint 0.5, 0.85 and 1.2 V by trims 0, 16 and 31 and takes the worst.
+     - Project rows cp_int_mismatch and cp_int_mismatch_systematic; cp_pulse_error at nine points
+       (missed at three corners, pending with three attempts)
+     - open
+   * - R31
+     - ``vco_vtoi`` read a w=1 l=1 copy of a DAC unit that is 1.5 by 1.5 µm, so the V-to-I gain and
+       spread were misread; the ring's compression of the frequency gain was printed nowhere.
+     - minor
+     - The bench copies the real unit; ``vco_tune`` prints the frequency gain at 0.5 and 1.2 V against
+       the preset's.
+     - Project row vco_vtoi_gain; ``vco_tune.kvco_low_vs_preset_pct`` and ``kvco_high_vs_preset_pct``
+     - runs
+   * - R32
+     - The VCO's layout script had grown a rectangle merger, a spacing engine, a row placer and a
+       channel router.
+     - minor
+     - A short script of explicit placement lists and wires by coordinates: the stage drawn once and
+       mirrored, starvers in common centroid, ring tracks ordered so that no node runs beside its
+       complement.
+     - DRC, LVS and the ``vco.toml`` row; the DAC-unit layout fault fails LVS; every extracted-VCO row
+     - runs
+   * - R33
+     - The StrongARM bench drove its clock from an inverter with 50 ps edges into the latch alone,
+       while ``clk_buf`` gives the latch slower edges in the core.
+     - minor
+     - The latch is the ck0 sampler of a ``clk_buf`` with the core's other ck0 loads as real cells;
+       every measurement is checked.
+     - Rows strongarm_resolve, strongarm_resolve_mismatch and strongarm_kickback
      - runs

@@ -23,7 +23,6 @@ PERIOD = 2 * UI
 # what each bench simulates
 SOURCES = {
     "model": "model",
-    "model_moved": "model",
     "vco_ring": "extracted VCO",
     "loop": "transistors, extracted VCO",
     "slew": "transistors, extracted VCO, and the model",

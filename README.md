@@ -50,7 +50,7 @@ corner. The main figures of that run:
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|---|
 | jitter-transfer 3 dB point at 0.2 UI p-p, model (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.425 | 1.416 | 1.436 | 1.399 |
-| the same after the temperature move, band and trim kept (`model_moved.f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.411, 1.408 | 1.489 | 1.304 | 1.583 |
+| the same after the temperature move, band and trim kept (`model.f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.411, 1.408 | 1.489 | 1.304 | 1.583 |
 | 0.5 UI step settled within 0.05 UI, model (`model.settle_us`) | at most 1.5 µs | 0.825 | 0.848 | 0.846 | 0.763 |
 | locked phase slew, transistors (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.484 | 0.482 | 0.499 | 0.515 |
 | slew, model against transistors (`slew.slew_error_pct`) | at most 15 % | 12.1 | 7.3 | 2.4 | 2.4 |
@@ -74,14 +74,19 @@ specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## VCO layout
 
-The VCO core is the one drawn block. `layout/vco.tcl` is a Magic script that places the kit's device
-generators in rows, each device in its own guard ring, and wires them on metal2 stubs and metal3
-tracks. The four stages are one cell, placed as the plan's Layout section asks: stages 1 and 3 turned
-above stages 2 and 4, so that all eight links lie in the channel between them and are drawn equally
-long. The V-to-I pair sits in common centroid about its degeneration resistors, and the band DAC is
-one row with the binary groups and master units about the single unit of bit 0, the always-on units
-around them and a dummy at each end. The preset copy's four divider resistors are interleaved,
-upper and lower pairs about one centroid.
+The VCO core is the one drawn block. `layout/vco.tcl` is a Magic script of 273 code lines (339 with
+comments): a few procedures that place one of the kit's device generators at given coordinates and
+draw a wire, then explicit placement lists for the ring stage, the bias mirrors, the V-to-I, the tail
+and band switches and the band DAC, and each net's metal3 track by name. It has no placer and no
+router. The stage is drawn once, its right half the mirror of its left with p and n exchanged, and
+placed four times: stages 1 and 3 above the ring channel, 2 and 4 turned below it, so that every link
+spans the whole channel and all eight ring nodes carry the same wire. The channel's tracks are ordered
+p1 n2 p3 n4 n1 p2 n3 p4, so that no node runs beside its complement or a stage's input beside its
+output. The two starvers of each type share one device with drains in the order A B B A. The V-to-I
+pair sits in common centroid about its degeneration resistors, the tails A B diode B A, the preset
+divider's four resistors interleaved about one centroid, and the band DAC is one row with the binary
+groups and master units about the single unit of bit 0, the always-on units around them and a dummy
+at each end.
 
 ![VCO layout](doc/vco_layout.png)
 
@@ -171,9 +176,11 @@ The `loop` and `slew` benches take band, trim and vint from the model's calibrat
 corner, after 40 µs of tracking on scrambled data, inside the same command bench. A 60 ns run of
 the whole core with the detector off then measures the start frequency from a line fitted
 through every clock edge after 12 ns (the data moves single edges by a few ps), and secant
-steps of vint bring it within 20 ppm. Short runs with the detector off then hold the input at four
-delays and bisect between them to find the delay at which the decisions change from up to down, so
-the locked run starts at the lock point. Both benches print the model's vint, the start error it gives on
+steps of vint bring it within 20 ppm. The same runs find the delay at which the decisions change
+from up to down, so that the locked run starts at the lock point: with the detector off the input's
+delay does not reach the clock, so the first start check holds the input at 0, 1/4, 1/2 and 3/4 UI
+in turn, and the second at seven points 1/32 UI apart inside the quarter that holds the change
+(a 60 ns run of its own when the first check already meets 20 ppm). Both benches print the model's vint, the start error it gives on
 the whole core, the correction and the final start error. `slew` also runs the model's own ±0.3 UI
 steps and prints `slew_error_pct` against it.
 

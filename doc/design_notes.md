@@ -588,6 +588,22 @@ With those three out, the clean-clone run at b0d6a43 took 67.2 min (06:08 to 07:
 the figures of the run at 756d3f6 in every row of the README's results table; the faults took
 249 s against 361.
 
+Issue 13 added about 18 CPU-minutes (the quadrature run in `vco_tune`, nine points in `cp_pulse`,
+a clock buffer and the core's loads in every `strongarm` sample) to a run that had about 2 minutes
+of wall time left under the aim. Two repeats went out. The lock scan of `loop` and `slew` ran six
+open-loop runs of 25 ns after the start checks (about 4.5 of each run's 12 minutes of preamble);
+its probes now sit one after another in the start checks' own 60 ns runs, which hold the detector
+off and so do not care where the input sits: the first check holds the input at 0, 1/4, 1/2 and 3/4
+UI in turn, each for 14 ns, and the second at seven points 1/32 UI apart inside the quarter that
+holds the change from up to down. Decisions within 2.7 ns (four UI) of each step are left out, and
+each probe's delay is corrected for the clock's measured frequency error over the run. In a
+scratch bench that ran both methods on the same start codes (signoff sim of a copy of the
+configuration, branch i13), the new scan read 0.465, 0.632 and 0.294 UI at tt_1v80_27,
+ss_1v62_m40 and ff_1v98_85, and the six-run bisection 0.484, 0.641 and 0.297 UI, within the
+bisection's own 1/32 UI. And `model_moved` measured the corner's parameters and calibrated again
+(about 3 minutes on two threads a corner) only to find the band that `model` had already found; the
+temperature move is now part of the `model` bench, on the model run's own band.
+
 ## Customer's model commands as written
 
 In a clean clone `make cal CORNER=ss_1v62_m40` stopped after the model bench, because `signoff sim`
