@@ -11,9 +11,9 @@ vss vss 0 0
 .include $ROOT/cells/bbpd.spice
 
 * ring phases at 742.5 MHz
-* The sources swing rail to rail with 10-90 % edges of 330 ps rising and 213 ps falling. We
-* measured these once on the extracted VCO at 742.5 MHz with clk_buf on its nodes, at tt_1v80_27
-* (285 and 165 ps at ss_1v62_m40), and the slower tt edges stand for every corner. The ramps
+* The sources swing rail to rail with 10-90 % edges of 330 ps rising and 213 ps falling, as
+* read once on the extracted VCO at 742.5 MHz with clk_buf on its nodes, at tt_1v80_27 (285 and
+* 165 ps at ss_1v62_m40); the slower tt edges stand for every corner. The ramps
 * below are those edges stretched over the whole swing. Rising order is p1 n2 p3 n4 n1 p2 n3 p4,
 * an eighth of a period apart, and ck0 rises with p1.
 .param ring_rise=412p ring_fall=266p ring_high={period/2 - ring_rise/2 - ring_fall/2}

@@ -38,9 +38,10 @@ cb270 b_ck270 0 25f
 .control
 set num_threads=1
 save a_p1 a_n1 a_p2 a_n2 a_p3 a_n3 a_p4 a_n4 b_p1 b_n1 b_p2 b_n2 b_p3 b_n3 b_p4 b_n4 vdd_a vint_b
-* A 40 ns run holds every start seen so far (under 11 ns in 240 starts of the clean-clone run at
-* 756d3f6), so the full 120 ns run follows, from the beginning, only where a copy has not started.
-foreach tstop 40n 120n
+* A 25 ns run holds every start seen so far and the cycle after it (under 11 ns in the 248 starts
+* of the clean-clone runs at 756d3f6 and 8dd0536), so the full 120 ns run follows, from the
+* beginning, only where a copy has not started.
+foreach tstop 25n 120n
   tran 20p $tstop 0 20p
   let vsup = v(vdd_a)[length(v(vdd_a)) - 1]
   let full = 0.8*vsup

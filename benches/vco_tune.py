@@ -7,8 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scripts import phase, spice, vco_search  # noqa: E402
-import whole  # noqa: E402
+from scripts import spice, vco_search  # noqa: E402
 
 TEMPLATE = """* VCO frequency at one band and control voltage
 .include "{header}"
@@ -163,18 +162,10 @@ def main():
     print(f"kvco_low_vs_preset_pct = {100 * (low / (100 * gain) - 1):.1f}")
     print(f"kvco_high_vs_preset_pct = {100 * (high / (100 * gain) - 1):.1f}")
 
-    # clocks in the core at the selected band, pump trim at mid-scale
-    errors, duty = whole.quadrature(whole.Run(), band, 16, vctrl_cal)
-    for clock, error in errors.items():
-        print(f"quad_{clock}_ps = {error * 1e12:.2f}")
-    print(f"quad_error_ps = {max(abs(error) for error in errors.values()) * 1e12:.2f}")
-    for clock, share in duty.items():
-        print(f"duty_{clock}_pct = {100 * share:.2f}")
-
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, phase.MeasureError, KeyError, ValueError) as error:
+    except (spice.SpiceError, KeyError, ValueError) as error:
         print(f"vco_tune failed: {error}", file=sys.stderr)
         sys.exit(1)

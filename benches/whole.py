@@ -34,8 +34,6 @@ SCAN_SETTLE = 4e-9
 SCAN_GUARD = 2.7e-9
 COARSE_DELAYS = (0.0, 0.25, 0.5, 0.75)
 FINE_POINTS = 7
-QUAD_STOP = 30e-9
-QUAD_SETTLE = 8e-9
 CLOCKS = ("ck0", "ck90", "ck180", "ck270")
 DECISIONS = ("up_a", "dn_a", "up_b", "dn_b")
 SLEW_TARGET = 0.5e6
@@ -165,7 +163,7 @@ def open_loop(run, band, trim, vint, delay, stop, name):
     bits = pattern.line_bits(scrambled=int(stop / UI) + 4, stretch=0)
     body = core(run, code_bits(band, trim, pd_en=0), vint, data_sources(bits, delay))
     table = f"{name}.txt"
-    vectors = ["v(clk_out)"] + [f"v(xcore.{node})" for node in DECISIONS]
+    vectors = ["v(clk_out)"] + [f"v(xcore.{node})" for node in DECISIONS + CLOCKS]
     control = "\n".join([
         "save " + " ".join(vectors),
         f"tran 5p {stop * 1e9:.1f}n 0 5p",
@@ -173,7 +171,7 @@ def open_loop(run, band, trim, vint, delay, stop, name):
         f"wrdata {table} " + " ".join(vectors),
     ])
     run.simulate(name, run.deck("open loop, detector off", body, control))
-    return read_table(run.folder / table, ["clk_out", *DECISIONS])
+    return read_table(run.folder / table, ["clk_out", *DECISIONS, *CLOCKS])
 
 
 class DelayScan:
@@ -209,7 +207,8 @@ def start_check(run, band, trim, vint, name, scan):
 
     The running detector moves each edge by up to about 2.5 ps with the data, so two edges 18
     cycles apart read the frequency only to about +-150 ppm; the fit through some 35 edges reads
-    it to about 10 ppm. The detector is off, so the input's delay steps do not reach the clock."""
+    it to about 10 ppm. The detector is off, so the input's delay steps do not reach the clock. The
+run is returned too, for the clocks' quadrature."""
     time, wave = open_loop(run, band, trim, vint, scan, START_STOP, name)
     edges = phase.crossings(time, wave["clk_out"], run.vdd / 2, "rise")
     edges = edges[edges > START_SETTLE]
@@ -217,7 +216,7 @@ def start_check(run, band, trim, vint, name, scan):
         raise phase.MeasureError(f"{name}: {len(edges)} clock edges between {START_SETTLE * 1e9:g} "
                                  f"and {START_STOP * 1e9:g} ns")
     ppm = (phase.mean_frequency(edges) / F_VCO - 1) * 1e6
-    return ppm, scan.probes(time, wave, run.vdd, ppm)
+    return ppm, scan.probes(time, wave, run.vdd, ppm), (time, wave)
 
 
 def coarse_quarter(probes):
@@ -272,25 +271,13 @@ def fine_lock(quarter, probes):
     return middle % 1.0, min(costs)
 
 
-def quadrature(run, band, trim, vint):
-    """Quadrature and duty cycle of the four clocks as the core loads them, detector off and data
-    running: each later phase's mean rising-edge error against k quarter periods after ck0 (ps),
-    and each phase's mean high time over the period (%)."""
-    bits = pattern.line_bits(scrambled=int(QUAD_STOP / UI) + 4, stretch=0)
-    body = core(run, code_bits(band, trim, pd_en=0), vint, data_sources(bits, lambda t: 0.0))
-    vectors = [f"v(xcore.{clock})" for clock in CLOCKS]
-    # A 2 ps step, because the errors sought are a few ps.
-    control = "\n".join([
-        "save " + " ".join(vectors),
-        f"tran 2p {QUAD_STOP * 1e9:.1f}n 0 2p",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata quadrature.txt " + " ".join(vectors),
-    ])
-    run.simulate("quadrature", run.deck("clock quadrature in the core", body, control))
-    time, wave = read_table(run.folder / "quadrature.txt", list(CLOCKS))
-    rises = {clock: phase.crossings(time, wave[clock], run.vdd / 2, "rise") for clock in CLOCKS}
-    falls = {clock: phase.crossings(time, wave[clock], run.vdd / 2, "fall") for clock in CLOCKS}
-    reference = rises["ck0"][rises["ck0"] > QUAD_SETTLE]
+def quadrature(time, wave, vdd):
+    """Quadrature and duty cycle of the four clocks as the core loads them, from an open-loop run
+    (detector off, data running) after START_SETTLE: each later phase's mean rising-edge error
+    against k quarter periods after ck0 (s), and each phase's mean high time over the period."""
+    rises = {clock: phase.crossings(time, wave[clock], vdd / 2, "rise") for clock in CLOCKS}
+    falls = {clock: phase.crossings(time, wave[clock], vdd / 2, "fall") for clock in CLOCKS}
+    reference = rises["ck0"][rises["ck0"] > START_SETTLE]
     if len(reference) < 10:
         raise phase.MeasureError(f"quadrature: {len(reference)} ck0 edges after the settling time")
     period = np.mean(np.diff(reference))
@@ -303,7 +290,7 @@ def quadrature(run, band, trim, vint):
               for k, clock in enumerate(CLOCKS) if k}
     duty = {}
     for clock in CLOCKS:
-        starts = rises[clock][rises[clock] > QUAD_SETTLE][:-2]
+        starts = rises[clock][rises[clock] > START_SETTLE][:-2]
         duty[clock] = np.mean(next_edge(falls[clock], starts) - starts) / period
     return errors, duty
 
@@ -374,13 +361,14 @@ def start_codes(run, with_slew=False):
 
     The first start check scans the input delay over four quarter UI, and each later one over
     seven points 1/32 UI apart inside the quarter that holds the lock point; the last check's scan
-    gives the lock phase (a run of its own when the first check already met START_PPM)."""
+    gives the lock phase (a run of its own when the first check already met START_PPM), and the
+    clocks' quadrature and duty cycles at the start codes."""
     measured = params.measure(run.header, run.netlist, run.folder / "params", run.vdd, tag="p")
     model = loop_model.calibrate(run.folder / "model", measured, with_slew=with_slew)
     band, trim, vint = model["band"], model["trim"], model["vint"]
 
     # Secant steps on the whole netlist, the first from the model's own slope.
-    first, probes = start_check(run, band, trim, vint, "start_check", DelayScan(COARSE_DELAYS, START_STOP))
+    first, probes, last_run = start_check(run, band, trim, vint, "start_check", DelayScan(COARSE_DELAYS, START_STOP))
     quarter = coarse_quarter(probes)
     points = [(vint, first)]
     slope = model["ppm_per_volt"]
@@ -390,14 +378,15 @@ def start_codes(run, with_slew=False):
             slope = (p1 - p0) / (v1 - v0)
         v, ppm = points[-1]
         v -= ppm / slope
-        ppm, probes = start_check(run, band, trim, v, f"start_check{len(points)}", fine_scan(quarter))
+        ppm, probes, last_run = start_check(run, band, trim, v, f"start_check{len(points)}", fine_scan(quarter))
         points.append((v, ppm))
     start, final = points[-1]
     if len(points) == 1:
         scan = fine_scan(quarter)
-        time, wave = open_loop(run, band, trim, start, scan, START_STOP, "lock_scan")
-        probes = scan.probes(time, wave, run.vdd, final)
+        last_run = open_loop(run, band, trim, start, scan, START_STOP, "lock_scan")
+        probes = scan.probes(*last_run, run.vdd, final)
     lock, misfits = fine_lock(quarter, probes)
+    errors, duty = quadrature(*last_run, run.vdd)
     print(f"vmid = {measured['vmid_v']:.4f}")
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -410,4 +399,10 @@ def start_codes(run, with_slew=False):
     print(f"lock_quarter_ui = {quarter[0] % 1.0:.3f}")
     print(f"lock_phase_ui = {lock:.3f}")
     print(f"lock_scan_misfits = {misfits}")
+    # the clocks at the start codes, as the core loads them
+    for clock, error in errors.items():
+        print(f"quad_{clock}_ps = {error * 1e12:.2f}")
+    print(f"quad_error_ps = {max(abs(error) for error in errors.values()) * 1e12:.2f}")
+    for clock, share in duty.items():
+        print(f"duty_{clock}_pct = {100 * share:.2f}")
     return (band, trim, start, lock), model

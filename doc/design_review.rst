@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and a second reading of the plan and the specification added
 three cases (R11 to R13). A review of the first cut, with its benches run at crossings of the ranges,
 added R14 to R21. A review of the model and the calibration logic added R22 to R28, and a review of the transistor cells, the
-plain decks and the drawn VCO added R29 to R33. Each row gives the failing case, its severity, the fix, and the test or run
+plain decks and the drawn VCO added R29 to R33, and the work on it R34. Each row gives the failing case, its severity, the fix, and the test or run
 that covers it. "Open" means the covering test is not built yet and the case stands in the pending list.
 
 .. list-table::
@@ -247,8 +247,8 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - serious
      - The stage drawn mirror-symmetric (ring nodes within 0.7 fF); the clock buffer's drivers sized
        for the loads that the core puts on each phase, with dummy gates on the unused outputs.
-     - Project row clock_quadrature (``vco_tune.quad_error_ps``, the core's own clocks, detector off,
-       data running), with each phase's duty cycle printed
+     - Project row clock_quadrature (``loop.quad_error_ps``, the core's own clocks at the start
+       codes, detector off, data running), with each phase's duty cycle printed
      - runs
    * - R30
      - Half of the charge pump was outside its rows: ``cp_match`` read only the proportional output,
@@ -284,4 +284,10 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - The latch is the ck0 sampler of a ``clk_buf`` with the core's other ck0 loads as real cells;
        every measurement is checked.
      - Rows strongarm_resolve, strongarm_resolve_mismatch and strongarm_kickback
+     - runs
+   * - R34
+     - The plan's loop-filter budget, R times the ripple capacitor at most 0.3 ns, had no row.
+     - minor
+     - None needed in the cell (0.121 to 0.204 ns at the four corners).
+     - Project row lf_rc (``lf_rc.rc_ns``); the planted fault that doubles R leaves it
      - runs

@@ -164,11 +164,12 @@ the FSM with a behavioural VCO and reference), `cal_reset` (Icarus, outputs afte
 clocks stopped) and `cal_flow` (the stock OpenROAD flow on sky130hd at 6.5 ns, timed at ss_100C_1v60, ss_n40C_1v60 and
 ff_n40C_1v95 with a 5 % derate). The planted fault `tests/faults/band_keep_compare.patch` keeps a band
 bit on the wrong compare, and `cal_bench` catches it. The planted circuit fault
-`tests/faults/lf_resistor_half.patch` leaves out one half of the proportional resistor, which the trim
-range cannot take back at the fast corner: the model's 3 dB point leaves its window there (1.90 MHz
-in the fault run of the clean-clone run at 756d3f6), and so does the pump-step slew of `slew_moved`
-(0.749 MUI/s, `signoff sim` on a patched copy). The fault is judged on `slew_moved`, which takes
-half the model bench's time.
+`tests/faults/lf_resistor_half.patch` leaves out one half of the proportional resistor. It is judged
+on the loop filter's own row `lf_rc`, R times the ripple capacitor at most 0.3 ns (the plan's
+budget), which it leaves at tt_1v80_27, ss_1v62_m40 and ss_1v62_85 (0.311 ns at tt_1v80_27 and
+0.387 ns at ss_1v62_m40, `signoff sim` on a patched copy); the trim range cannot take it back at the
+fast corner either, where the model's 3 dB point and the pump-step slew of `slew_moved` leave their
+windows (1.90 MHz and 0.741 MUI/s in the fault runs of the clean-clone runs at 756d3f6 and 8dd0536).
 
 ## How the whole-circuit runs start
 
@@ -180,7 +181,9 @@ steps of vint bring it within 20 ppm. The same runs find the delay at which the 
 from up to down, so that the locked run starts at the lock point: with the detector off the input's
 delay does not reach the clock, so the first start check holds the input at 0, 1/4, 1/2 and 3/4 UI
 in turn, and the second at seven points 1/32 UI apart inside the quarter that holds the change
-(a 60 ns run of its own when the first check already meets 20 ppm). Both benches print the model's vint, the start error it gives on
+(a 60 ns run of its own when the first check already meets 20 ppm). The last of these runs also
+gives the quadrature and duty cycle of the four clocks as the core loads them, at the start codes
+(`loop.quad_error_ps`). Both benches print the model's vint, the start error it gives on
 the whole core, the correction and the final start error. `slew` also runs the model's own ±0.3 UI
 steps and prints `slew_error_pct` against it.
 

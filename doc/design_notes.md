@@ -590,19 +590,44 @@ the figures of the run at 756d3f6 in every row of the README's results table; th
 
 Issue 13 added about 18 CPU-minutes (the quadrature run in `vco_tune`, nine points in `cp_pulse`,
 a clock buffer and the core's loads in every `strongarm` sample) to a run that had about 2 minutes
-of wall time left under the aim. Two repeats went out. The lock scan of `loop` and `slew` ran six
-open-loop runs of 25 ns after the start checks (about 4.5 of each run's 12 minutes of preamble);
-its probes now sit one after another in the start checks' own 60 ns runs, which hold the detector
-off and so do not care where the input sits: the first check holds the input at 0, 1/4, 1/2 and 3/4
-UI in turn, each for 14 ns, and the second at seven points 1/32 UI apart inside the quarter that
-holds the change from up to down. Decisions within 2.7 ns (four UI) of each step are left out, and
-each probe's delay is corrected for the clock's measured frequency error over the run. In a
-scratch bench that ran both methods on the same start codes (signoff sim of a copy of the
-configuration, branch i13), the new scan read 0.465, 0.632 and 0.294 UI at tt_1v80_27,
-ss_1v62_m40 and ff_1v98_85, and the six-run bisection 0.484, 0.641 and 0.297 UI, within the
-bisection's own 1/32 UI. And `model_moved` measured the corner's parameters and calibrated again
-(about 3 minutes on two threads a corner) only to find the band that `model` had already found; the
-temperature move is now part of the `model` bench, on the model run's own band.
+of wall time left under the aim. Two repeats went out first. The lock scan of `loop` and `slew` ran
+six open-loop runs of 25 ns after the start checks (about 4.5 of each run's 12 minutes of
+preamble); its probes now sit one after another in the start checks' own 60 ns runs, which hold
+the detector off and so do not care where the input sits: the first check holds the input at 0,
+1/4, 1/2 and 3/4 UI in turn, each for 14 ns, and the second at seven points 1/32 UI apart inside
+the quarter that holds the change from up to down. Decisions within 2.7 ns (four UI) of each step
+are left out, and each probe's delay is corrected for the clock's measured frequency error over
+the run. In a scratch bench that ran both methods on the same start codes (signoff sim of a copy
+of the configuration), the new scan read 0.465, 0.632 and 0.294 UI at tt_1v80_27, ss_1v62_m40 and
+ff_1v98_85, and the six-run bisection 0.484, 0.641 and 0.297 UI, within the bisection's own 1/32
+UI. And `model_moved` measured the corner's parameters and calibrated again (about 3 minutes on two
+threads a corner) only to find the band that `model` had already found; the temperature move is
+now part of the `model` bench, on the model run's own band.
+
+The clean-clone run at 8dd0536 with those two changes still took 79.1 min (4744 s), because the
+whole core now simulates slower: the same 60 ns start-check deck at tt_1v80_27, run alone on an idle
+machine, took 94 s of CPU with the new cells and 77 s with those of the run at b0d6a43 (82 s with
+only the old VCO, 79 s with only the old clock buffer). The new drawing has 214 devices in the
+extracted VCO against 179 (the split tails, V-to-I pair and starvers), and the clock buffer seven
+more. `loop` took 51 to 55 min a corner against 45 to 48. Three more pieces of work went out.
+
+- `vco_tune` ran the whole core for 30 ns at 2 ps steps to read the clocks' quadrature (2.8 of its
+  6.8 minutes), while every `loop` and `slew` run already holds two 60 ns runs of the same core
+  with the detector off and data running. The quadrature is now read from the last start check,
+  at the model's start codes, and the row `clock_quadrature` takes `loop.quad_error_ps`. The start
+  checks step at most 5 ps; on the second start check of `loop` at tt_1v80_27 in the run at 8dd0536,
+  rerun alone with the clocks saved, ck90, ck180 and ck270 read -1.24, +2.67 and -0.96 ps at 5 ps
+  steps and -1.21, +2.70 and -0.92 ps at 2 ps.
+- The loop-filter fault reran `slew_moved` at four corners in the faults' serial phase (about 2.3
+  of its 3.6 minutes). The plan's loop-filter budget, R times C_ripple at most 0.3 ns, had no row;
+  `lf_rc` reads it from a current step into vctrl (0.121 to 0.204 ns at the four corners) in about
+  a second, and the fault, which doubles R, reads 0.311 and 0.387 ns at tt_1v80_27 and ss_1v62_m40
+  (`signoff sim` on a patched copy).
+- `vco_start`'s first run is 25 ns instead of 40: the latest start came at 10.9 ns in the run at
+  756d3f6 and at 10.7 ns in the run at 8dd0536 (248 starts each), and a copy that has not started
+  by the end of the first run still gets the full 120 ns run from the beginning. At ss_1v62_m40
+  with 30 samples, `vco_start` printed the same start times as in the run at 8dd0536, and no copy
+  needed the long run.
 
 ## Customer's model commands as written
 
@@ -643,9 +668,11 @@ the pads are gone. A first try that also scaled the second inverters down to 0.8
 38 ps late at ss_1v62_m40, because the narrow NMOS loses drive cold and at low supply, so every
 NMOS in the second and third stages stays at 1.5 µm or more. Scratch runs on the old drawing then
 matched the four buffer delays within 3 ps at tt_1v80_27, ss_1v62_85 and ff_1v98_85. The new
-drawing's stage is mirror-symmetric (ring nodes at 25.4 to 26.1 fF of wiring), and `vco_tune` at
-tt_1v80_27 on branch i13 read ck90, ck180 and ck270 at -1.11, +2.83 and -0.80 ps, duty cycles 52.8 to
-53.1 %.
+drawing's stage is mirror-symmetric (ring nodes at 25.4 to 26.1 fF of wiring). In the clean-clone
+run at 8dd0536, which still read the clocks in `vco_tune` (band selected, trim 16, 2 ps steps), the
+largest error was 2.83, 2.87, 2.69 and 2.87 ps at tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85
+(ck90, ck180 and ck270 at -1.11, +2.83 and -0.80 ps at tt_1v80_27), duty cycles 52.8 to 54.5 %. The
+row now reads the clocks in `loop`'s last start check ("CI wall time" above).
 
 ## VCO layout script
 
@@ -667,7 +694,8 @@ was 3.4 to 6.2 % nominally at ss_1v62_m40, because the integral sink and source 
 sat in another model bin from their references (l=10), and the w=6.8 correction held at one corner
 only. The integral sinks now copy an integral NMOS reference fed by two copies of a lane's integral
 source and cascode, and the integral devices are w=8.4 l=20, in the reference's bin. Nominal integral
-mismatch is now 0.03 to 0.20 % at the four corners, and 1.19 % at worst in 10 samples at ss_1v62_m40.
+mismatch is now 0.03 to 0.20 % at the four corners, and 1.91 % at worst in 30 samples a corner
+(ss_1v62_m40, clean-clone run at 8dd0536).
 
 `cp_pulse` at vint 0.5, 0.85 and 1.2 V and trims 0, 16 and 31 misses its 5 % at three corners (9.23 %
 at ss_1v62_m40, trim 0, vint 1.2 V). The error is a nearly fixed 0.03 fC for each up-and-down pair,
