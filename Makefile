@@ -17,15 +17,15 @@ endif
 MODEL_DIR = build/model/$(MODEL_CORNER)
 MODEL_RUN = $(MODEL_DIR)/spec/model/$(MODEL_CORNER)
 
-.PHONY: tran corners slew test signoff cal vco-layout vco-lvs vco-pex vco-plot jtf step datasheet
+.PHONY: tran corners slew test signoff cal model vco-layout vco-lvs vco-pex vco-plot jtf step datasheet
 
-tran: vco-layout
+tran: vco-layout model
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-slew: vco-layout
+slew: vco-layout model
 	signoff sim $(CONFIG) slew --corner $(CORNER)
 
-corners: vco-layout
+corners: vco-layout model
 	signoff run $(CONFIG)
 
 signoff: corners
@@ -35,20 +35,34 @@ test:
 
 # The model bench measures its parameters at the corner and calibrates; jtf and step rerun its model.
 # signoff sim exits non-zero when any row of the bench misses, so the calibration's own log decides.
-cal: vco-layout
+# With RUN=build/signoff/retimer, cal takes the model bench's run of the corner from that sign-off
+# run (make corners) instead of simulating it again.
+cal: vco-layout model
+ifeq ($(RUN),)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) \
 	  || echo "make cal: a row of the model bench missed or a run failed (see above); the calibration is read from its log"
+else
+	test -f $(RUN)/spec/model/$(CORNER)/command.log
+	rm -rf build/model/$(CORNER) && mkdir -p build/model/$(CORNER)/spec/model
+	cp -r $(RUN)/spec/model/$(CORNER) build/model/$(CORNER)/spec/model/
+endif
 	$(PYTHON) scripts/sweep.py cal build/model/$(CORNER)/spec/model/$(CORNER)
 	echo $(CORNER) > build/model/last_corner
 
 $(MODEL_RUN)/params.txt:
 	$(MAKE) cal CORNER=$(MODEL_CORNER)
 
-jtf: $(MODEL_RUN)/params.txt
+jtf: $(MODEL_RUN)/params.txt model
 	$(PYTHON) scripts/sweep.py jtf $(MODEL_RUN) --amp $(subst UI,,$(AMP)) --csv $(MODEL_DIR)/jtf.csv --png $(MODEL_DIR)/jtf.png
 
-step: $(MODEL_RUN)/params.txt
+step: $(MODEL_RUN)/params.txt model
 	$(PYTHON) scripts/sweep.py step $(MODEL_RUN) --step $(subst UI,,$(STEP)) --csv $(MODEL_DIR)/step.csv --png $(MODEL_DIR)/step.png
+
+# The loop model and the calibration FSM, verilated once for every bench and make target that runs them
+model: build/model_bin/obj/Vloop_model
+
+build/model_bin/obj/Vloop_model: rtl/cal_fsm.sv model/loop_model.sv scripts/loop_model.py
+	$(PYTHON) -m scripts.loop_model build build/model_bin
 
 vco-layout: build/layout/vco.gds
 

@@ -62,7 +62,7 @@ def corner_parameters(corner):
     measured = params.measure(corner.header, corner.netlist, corner.folder, corner.vdd, tag="p")
     (corner.folder / "params.json").write_text(json.dumps(measured, indent=1))
     loop_model.write_parameters(measured, corner.folder / "params.txt")
-    return measured, loop_model.build(corner.folder)
+    return measured, loop_model.prebuilt()
 
 
 def full_lines():

@@ -187,7 +187,8 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - serious
      - ``make cal`` prints the calibration whatever a row's verdict; jtf and step run from any folder on
        the last calibrated corner with the bench's own sweep.
-     - CI runs ``make cal``, ``make jtf``, ``make step`` and ``make datasheet`` at ss_1v62_m40;
+     - CI runs ``make cal`` (on its sign-off run's model bench, ``RUN=``; the simulating line of the
+       recipe is not run by CI), ``make jtf``, ``make step`` and ``make datasheet`` at ss_1v62_m40;
        tests/test_sweep.py
      - runs
    * - R23

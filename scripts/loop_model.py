@@ -27,9 +27,25 @@ class ModelError(RuntimeError):
     pass
 
 
+# The one binary that every bench and make target runs, built by `make model` before them
+BINARY = ROOT / "build" / "model_bin" / "obj" / "Vloop_model"
+
+
+def prebuilt():
+    """The binary that `make model` built, refused when it is missing or older than a source."""
+    if not BINARY.exists():
+        raise ModelError(f"{BINARY} is missing: run make model first")
+    built = BINARY.stat().st_mtime
+    stale = [str(source) for source in SOURCES if source.stat().st_mtime > built]
+    if stale:
+        raise ModelError(f"{BINARY} is older than {', '.join(stale)}: run make model")
+    return BINARY
+
+
 def build(folder):
     """Verilate the model and the FSM into folder/obj; returns the binary."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     objects = folder / "obj"
     command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "loop_model",
                "--Mdir", str(objects), "-j", "1", "-CFLAGS", "-O2", *map(str, SOURCES)]
@@ -347,7 +363,7 @@ def calibrate(folder, parameters, with_slew=False, binary=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_parameters(parameters, folder / "params.txt")
-    binary = binary or build(folder)
+    binary = binary or prebuilt()
     schedule = calibration_schedule() + (slew_schedule(10) if with_slew else [])
     result = run(binary, folder, "calibration", schedule, folder / "params.txt", trace=with_slew)
     if not result.segments[0]["cal_done"]:
@@ -362,3 +378,13 @@ def calibrate(folder, parameters, with_slew=False, binary=None):
         trace = read_trace(folder / "calibration.trace")
         codes["slew"], codes["slew_offset"] = slew.slew_pair(ramp(trace, 11, 0.3), ramp(trace, 13, -0.3))
     return codes
+
+
+if __name__ == "__main__":
+    import sys
+    if sys.argv[1:2] != ["build"] or len(sys.argv) != 3:
+        sys.exit("usage: python3 -m scripts.loop_model build FOLDER")
+    try:
+        print(build(sys.argv[2]))
+    except ModelError as error:
+        sys.exit(f"error: {error}")

@@ -20,11 +20,13 @@ from scripts.phase import MeasureError  # noqa: E402
 def model_files(folder):
     # The model runs in its own folder, so every path handed to it must be absolute.
     folder = Path(folder).resolve()
-    binary = folder / "obj" / "Vloop_model"
     parameters = folder / "params.txt"
-    for path in (binary, parameters):
-        if not path.exists():
-            raise MeasureError(f"{path} is missing: run the model bench (make cal) first")
+    if not parameters.exists():
+        raise MeasureError(f"{parameters} is missing: run the model bench (make cal) first")
+    try:
+        binary = loop_model.prebuilt()
+    except loop_model.ModelError as error:
+        raise MeasureError(str(error)) from error
     return folder, binary, parameters
 
 

@@ -94,9 +94,12 @@ The plot is generated from the GDS by `make vco-plot` (`layout/plot.py`).
 
 | figure | value |
 |---|---|
-| area (`vco.area_um2`) | 37 568 µm² |
-| wiring capacitance, all nets (`vco.wiring_fF`) | 2065 fF |
-| wiring capacitance of each ring node | 22 to 28 fF |
+| area (`vco.area_um2`) | 30 320 µm² (134.28 by 225.8 µm) |
+| wiring capacitance, all nets (`vco.wiring_fF`) | 1843 fF |
+| wiring capacitance of each ring node | 25.4 to 26.1 fF |
+
+The figures come from `signoff run signoff/vco.toml` in the clean-clone run at 8dd0536 (the ring
+nodes summed from its extracted netlist); the drawing has not changed since.
 
 DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean in `signoff run signoff/vco.toml`.
 The planted fault `tests/faults/vco_dac_unit_open.patch` leaves one unit of band bit 3 off its bus, and
@@ -117,13 +120,16 @@ make tran CORNER=tt_1v80_27     # the whole re-timer at one corner; prints the l
 make test                       # known-answer tests of the measurement scripts
 ```
 
-`.ci/run` installs what it uses, runs `make test`, draws the VCO, prints `signoff/pending`, and runs
-`signoff run` on every configuration in `signoff/`: `retimer.toml` for every block and the whole
-circuit, and `vco.toml` for the drawn VCO alone (DRC, LVS, extraction, one short bench and the planted
-layout fault). The configurations and `make cal CORNER=ss_1v62_m40` run side by side, each into its
-own log under `build/`, which CI prints as each ends. CI then runs `make jtf AMP=0.2UI`,
+`.ci/run` installs what it uses, runs `make test`, draws the VCO, builds the loop model's binary
+(`make model`), prints `signoff/pending`, and runs `signoff run` on every configuration in
+`signoff/`: `retimer.toml` for every block and the whole circuit, and `vco.toml` for the drawn VCO
+alone (DRC, LVS, extraction, one short bench and the planted layout fault). The configurations run
+side by side, each into its own log under `build/`, which CI prints as each ends. CI then runs
+`make cal CORNER=ss_1v62_m40 RUN=build/signoff/retimer` on the model bench's run of that sign-off
+run (the simulation that `make cal` would otherwise repeat), `make jtf AMP=0.2UI`,
 `make step STEP=0.5UI` and `make datasheet`. It fails on SIGNOFF FAIL or when one of the make
-commands fails.
+commands fails. The line of `make cal` that simulates (`signoff sim` of the model bench) is not run
+by CI.
 
 | target | what it does |
 |---|---|
@@ -131,7 +137,8 @@ commands fails.
 | `make slew CORNER=...` | `slew` bench at one corner |
 | `make corners` | `signoff run signoff/retimer.toml`, every bench at every corner |
 | `make test` | Python tests |
-| `make cal CORNER=...` | the `model` bench at one corner through `signoff sim`, then the calibration's steps and codes from its log; it fails only when the log holds no finished calibration, and it records the corner for `jtf` and `step` |
+| `make cal CORNER=...` | the `model` bench at one corner through `signoff sim`, then the calibration's steps and codes from its log; it fails only when the log holds no finished calibration, and it records the corner for `jtf` and `step`; with `RUN=build/signoff/retimer` it takes the bench's run of that corner from a sign-off run instead of simulating it |
+| `make model` | verilates the loop model and the calibration FSM once into `build/model_bin`, for every bench and target that runs the model |
 | `make jtf AMP=0.2UI` | the model's jitter transfer at that amplitude, on the corner given or else the one that `make cal` ran last; the bench's grid, scaled by 0.2 UI over the amplitude; prints the corner, the 3 dB point and peaking, writes `build/model/CORNER/jtf.csv` and `.png` |
 | `make step STEP=0.5UI` | the model's recovery from that input phase step, after the same calibration and sweep as the bench; prints the corner, the settling time and direction, writes `step.csv` and `.png` |
 | `make vco-layout` | draws the VCO core into `build/layout/vco.gds` with Magic |

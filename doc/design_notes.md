@@ -629,6 +629,16 @@ more. `loop` took 51 to 55 min a corner against 45 to 48. Three more pieces of w
   with 30 samples, `vco_start` printed the same start times as in the run at 8dd0536, and no copy
   needed the long run.
 
+A second clean-clone run with those three changes, at 5dc293c, was stopped after 31 minutes: its
+`loop` and `slew` runs started at 6.1 min against 7.1 and their preambles took as long as before,
+so it was heading for about 76 minutes. Two more repeats went out. CI ran `make cal` beside the
+sign-off run, which simulated the model bench at ss_1v62_m40 a second time (6 minutes on two
+threads at the start of the run, where every core is busy); CI now runs it on the sign-off run's
+own model bench (`RUN=build/signoff/retimer`), so the recipe's simulating line is no longer run
+in CI. And every `loop`, `slew` and `model` run and `make cal` verilated the same model and FSM
+for itself (about 45 s of one thread each, thirteen times); `make model` now builds it once
+before the sign-off, and a bench refuses a binary that is missing or older than its sources.
+
 ## Customer's model commands as written
 
 In a clean clone `make cal CORNER=ss_1v62_m40` stopped after the model bench, because `signoff sim`
