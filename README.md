@@ -37,10 +37,10 @@ calibration codes (band, trim, pd_en, force_up, force_dn, int_hold, vmid_en) as 
 Every row of the specification and of the project, with its figure at each corner, its state and
 what was simulated, is in the [datasheet](doc/datasheet.md), which `make datasheet` writes from a
 sign-off run. The datasheet committed here comes from the clean-clone run of `.ci/run` at commit
-b0d6a43 (the commit after it changes only documents). That run ended in SIGNOFF OPEN for the
-re-timer, with two items open (`model_pathological_line` and `model_pathological_acquire`, both on
-the pending list), and in SIGNOFF PASS for the drawn VCO. All three planted faults of the re-timer
-and the layout fault of the VCO were caught.
+789e556 (the commit after it changes only documents). That run ended in SIGNOFF OPEN for the
+re-timer, with three items open (`model_pathological_line`, `model_pathological_acquire` and
+`cp_pulse_error`, all on the pending list), and in SIGNOFF PASS for the drawn VCO. All three planted
+faults of the re-timer and the layout fault of the VCO were caught.
 
 The VCO is its extracted layout (capacitance only) in every bench that holds it, `loop` and `slew`
 included. Every other block is its schematic, with junction areas and estimated wire loads. Model
@@ -49,28 +49,33 @@ corner. The main figures of that run:
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| jitter-transfer 3 dB point at 0.2 UI p-p, model (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.425 | 1.416 | 1.436 | 1.399 |
-| the same after the temperature move, band and trim kept (`model.f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.411, 1.408 | 1.489 | 1.304 | 1.583 |
-| 0.5 UI step settled within 0.05 UI, model (`model.settle_us`) | at most 1.5 µs | 0.825 | 0.848 | 0.846 | 0.763 |
-| locked phase slew, transistors (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.484 | 0.482 | 0.499 | 0.515 |
-| slew, model against transistors (`slew.slew_error_pct`) | at most 15 % | 12.1 | 7.3 | 2.4 | 2.4 |
+| jitter-transfer 3 dB point at 0.2 UI p-p, model (`model.f3db_mhz`) | 1.1 to 1.8 MHz | 1.437 | 1.399 | 1.438 | 1.452 |
+| the same after the temperature move, band and trim kept (`model.f3db_moved_mhz`) | 1.1 to 1.8 MHz | 1.384, 1.444 | 1.528 | 1.133 | 1.470 |
+| 0.5 UI step settled within 0.05 UI, model (`model.settle_us`) | at most 1.5 µs | 0.845 | 0.811 | 0.876 | 0.741 |
+| locked phase slew, transistors (`slew.slew_muis`) | 0.40 to 0.62 MUI/s | 0.485 | 0.505 | 0.491 | 0.518 |
+| slew, model against transistors (`slew.slew_error_pct`) | at most 15 % | 5.3 | 1.4 | 1.1 | 6.9 |
 | sampling errors, transistors (`loop.errors`) | 0 | 0 | 0 | 0 | 0 |
-| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.016 | | | |
-| supply current while locked (`loop.idd_ma`) | at most 6 mA | 2.71 | | | |
-| whole core's first start error at the model's codes (`loop.start_ppm_model`) | ±1000 ppm | -416 | -283 | +207 | -213 |
-| VCO control voltage at the selected band, extracted (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.841 | 0.778 | 0.773 | 0.930 |
-| charge-pump mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.20 | 1.44 | 1.07 | 1.06 |
-| slips on a full pathological line from 100 ppm off, model (`model.path_slips`) | 0 | 4 | 10 | 8 | 0 |
+| recovered-clock jitter, noiseless (`loop.dj_ui`) | at most 0.1 UI p-p | 0.0112 |  |  |  |
+| supply current while locked (`loop.idd_ma`) | at most 6 mA | 2.72 |  |  |  |
+| whole core's first start error at the model's codes (`loop.start_ppm_model`) | ±1000 ppm | -315 | +326 | -24 | -61 |
+| clock quadrature error in the core at the start codes (`loop.quad_error_ps`) | at most 10 ps | 2.67 | 3.16 | 2.97 | 2.96 |
+| VCO control voltage at the selected band, extracted (`vco_tune.vctrl_cal_v`) | 0.5 to 1.2 V | 0.841 | 0.748 | 0.795 | 0.931 |
+| charge-pump mismatch, worst of 30 samples (`cp_match.mismatch_pct`) | at most 3 % | 1.59 | 1.91 | 1.40 | 1.39 |
+| the same on the integral output (`cp_match.int_mismatch_pct`) | at most 3 % | 1.38 | 1.91 | 1.16 | 1.15 |
+| charge error per integral event, worst of nine points (`cp_pulse.error_pct`) | at most 5 % | 6.79 | 9.23 | 6.21 | 3.60 |
+| loop filter's R times C_ripple (`lf_rc.rc_ns`) | at most 0.3 ns | 0.156 | 0.194 | 0.204 | 0.121 |
+| slips on a full pathological line from 100 ppm off, model (`model.path_slips`) | 0 | 8 | 6 | 4 | 0 |
 | slips on check-field lines in service, model (`model.service_slips`) | 0 | 0 | 0 | 0 | 0 |
-| check-field lines after the first not locked, arrival 480 ppm off, model (`model.acquire_unlocked_lines`) | 0 | 4 | 5 | 5 | 2 |
+| check-field lines after the first not locked, arrival 480 ppm off, model (`model.acquire_unlocked_lines`) | 0 | 4 | 4 | 4 | 2 |
 | re-pulls after data arrives 600 ppm off, fewer of two signs, model (`model.late_cal_drops`) | at least 1 | 1 | 1 | 1 | 1 |
 
-The two pathological-line rows that miss stand in `signoff/pending` with their reasons (see the
-design notes, "Pathological line from 100 ppm off"). Both stretch rows are met: slew within 10 % of
-0.5 MUI/s (0.482 to 0.515) and jitter peaking below 0.1 dB (0.009 dB at most). The calibration logic
-closes at 6.5 ns at its slow corner at 100 °C and at -40 °C and at its fast corner (slacks in the
-design notes, "Calibration FSM misses 6.5 ns cold"). Rows that are not met yet, and the parts of the
-specification not built yet, are listed in `signoff/pending`, which CI prints.
+The three rows that miss stand in `signoff/pending` with their reasons and attempts (see the design
+notes, "Pathological line from 100 ppm off" and "Charge pump's integral output"). Both stretch rows
+are met: slew within 10 % of 0.5 MUI/s (0.485 to 0.518) and jitter peaking below 0.1 dB (0.0076 dB
+at most). The calibration logic closes at 6.5 ns at its slow corner at 100 °C and at -40 °C and at
+its fast corner (slacks in the design notes, "Calibration FSM misses 6.5 ns cold"). Rows that are
+not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`,
+which CI prints.
 
 ## VCO layout
 
@@ -98,8 +103,8 @@ The plot is generated from the GDS by `make vco-plot` (`layout/plot.py`).
 | wiring capacitance, all nets (`vco.wiring_fF`) | 1843 fF |
 | wiring capacitance of each ring node | 25.4 to 26.1 fF |
 
-The figures come from `signoff run signoff/vco.toml` in the clean-clone run at 8dd0536 (the ring
-nodes summed from its extracted netlist); the drawing has not changed since.
+The figures come from `signoff run signoff/vco.toml` in the clean-clone runs at 8dd0536 and 789e556
+(the ring nodes summed from the extracted netlist of the run at 8dd0536; the drawing is the same).
 
 DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean in `signoff run signoff/vco.toml`.
 The planted fault `tests/faults/vco_dac_unit_open.patch` leaves one unit of band bit 3 off its bus, and
@@ -197,8 +202,8 @@ steps and prints `slew_error_pct` against it.
 The model's VCO table is measured on the VCO and clock buffer with the latches' loads estimated and
 the core's own bias cell (`cp_bias`); against the whole core at the same vctrl it reads within
 25 ppm (scratch runs in the design notes). At the model's vint the whole core's first start error
-then reads -416, -283, +207 and -213 ppm at tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85
-(run at b0d6a43), held within ±1000 ppm by the rows `loop_start_model` and `slew_start_model`,
+then reads -315, +326, -24 and -61 ppm at tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85
+(run at 789e556; -416, -283, +207 and -213 ppm at b0d6a43, before the new drawing), held within ±1000 ppm by the rows `loop_start_model` and `slew_start_model`,
 and one secant step brings every corner within 20 ppm. With the ideal 10 µA of the block benches
 in the table the core had run fast by +13 709, +379, +5 322 and +28 263 ppm (run at 8f6b31a), and
 two secant steps were needed. `loop` and `slew` make these runs each, with the same result.
@@ -212,41 +217,42 @@ each pin. Every output is loaded with 100 fF.
 ## CPU time
 
 Wall time of one run of each bench, read from the run folders of the clean-clone run at commit
-b0d6a43, in which every core was busy for most of the run (the four corners of `loop` and `slew`
+789e556, in which every core was busy for most of the run (the four corners of `loop` and `slew`
 alone run twelve ngspice threads on 8 cores). Each run is one ngspice thread, except that `slew` runs
-its two ramps in two threads, so these are close to CPU time and above a run on an idle machine. The
-`minutes` of each bench in `signoff/retimer.toml` is set above these.
+its two ramps in two threads and the parameter measurement of `loop`, `slew` and `model` runs two,
+so these are close to CPU time and above a run on an idle machine. The `minutes` of each bench in
+`signoff/retimer.toml` is set above these.
 
 | bench | time of one run |
 |---|---|
-| `loop` | 41 to 45 min a corner |
-| `slew` | 46 to 50 min a corner, in two threads |
-| `model` | 3.8 to 4.3 min a corner |
-| `model_moved` | 5.8 to 8.5 min a corner |
-| `vco_tune` | 2.5 to 2.8 min a corner |
-| `slew_moved` | 2.6 to 2.9 min a corner |
-| `cp_pulse` | 1.6 to 2.1 min a corner |
-| `div8` | 43 to 45 s a corner |
-| `vco_start` | 7 to 24 s a run, 30 samples and the nominal run a corner |
-| `cp_match` | 5 to 16 s a sample, 30 samples and the nominal run a corner |
-| `strongarm`, `strongarm_offset` | 1.3 to 6.1 s a run, 30 samples a corner |
-| `vco_band_dac` | under 4 s a sample, 30 samples a corner |
-| `cp_amp_ac`, `lf_hold`, `vco_vtoi` | under 6 s a corner |
-| `cal_flow` | 7.2 min, once |
-| `cal_bench`, `cal_reset` | 68 s and under 1 s, once |
+| `loop` | 43.2 to 43.9 min a corner |
+| `slew` | 48.2 to 51.0 min a corner, its ramps in two threads |
+| `model` | 7.1 to 9.4 min a corner, the temperature move included |
+| `vco_tune` | 3.0 to 3.4 min a corner |
+| `cp_pulse` | 3.2 to 3.3 min a corner |
+| `slew_moved` | 1.9 to 2.3 min a corner |
+| `div8` | 37 to 41 s a corner |
+| `vco_start` | 6 to 24 s a run, 30 samples and the nominal run a corner |
+| `cp_match` | 6 to 24 s a sample, 30 samples and the nominal run a corner |
+| `strongarm`, `strongarm_offset` | 1.8 to 11.5 s a run, 30 samples a corner |
+| `vco_band_dac` | under 2 s a sample, 30 samples a corner |
+| `cp_amp_ac`, `lf_hold`, `lf_rc`, `vco_vtoi` | under 8 s a corner |
+| `cal_flow` | 4.7 min, once |
+| `cal_bench`, `cal_reset` | 56 s and under 1 s, once |
 
-The runs add up to about 490 minutes, of which `loop` and `slew` take 362. Of each of their runs,
-about 12 minutes go to the parameter measurement, the model's calibration, two start checks and six
-lock-scan runs (at tt_1v80_27 in `loop`: 3.3, 0.5, 3.5 and 4.4 min), and the rest to the locked
-transients with a 5 ps maximum step. A 10 ps step moves the figures far too much, and 7 ps moves the
-slew's rising and falling halves apart (see the design notes, "Whole-circuit maximum step"). The
-planted faults then rerun `cp_match` (its nominal runs), `slew_moved` and `cal_bench`, in 4.2
-minutes.
+The runs add up to about 510 minutes, of which `loop` and `slew` take 375. Of each of their runs,
+about 8.6 minutes go to the parameter measurement with the model's calibration and to two start
+checks, whose runs also hold the lock scan and the clocks' quadrature (at tt_1v80_27 in `loop`: 4.9,
+1.9 and 1.7 min), and the rest to the locked transients with a 5 ps maximum step. A 10 ps step
+moves the figures far too much, and 7 ps moves the slew's rising and falling halves apart (see the
+design notes, "Whole-circuit maximum step"). The planted faults then rerun `cp_match` (its nominal
+runs), `lf_rc` and `cal_bench`, in 36 s.
 
-The whole `.ci/run` at b0d6a43 (tests, the VCO drawing, both configurations and `make cal` side by
-side, then `make jtf`, `make step` and `make datasheet`) took 67.2 minutes of wall time on 8 cores
-in a clean clone with an empty HOME, within the aim of 75 minutes and CI's limit of 120. The run is
-CPU-bound; the earlier runs and what was taken out of them are in the design notes ("CI wall time").
+The whole `.ci/run` at 789e556 (tests, the VCO drawing, the model's binary, both configurations side
+by side, then `make cal` on the sign-off run, `make jtf`, `make step` and `make datasheet`) took
+65.2 minutes (3911 s) of wall time on 8 cores in a clean clone with an empty HOME, within the aim
+of 75 minutes and CI's limit of 120. The run is CPU-bound; the earlier runs and what was taken out
+of them are in the design notes ("CI wall time").
 
 ## Documents
 

@@ -41,7 +41,7 @@ band, pulls the frequency onto the 74.25 MHz reference, and trims the charge-pum
 
 The table holds every row of the sign-off configuration, locked rows of the specification first and
 the project's own rows after them, with the figure at each corner as the sign-off run printed it
-(a checkout at commit b0d6a43; the run's verdict was OPEN). "run" says what was simulated:
+(a checkout at commit 789e556; the run's verdict was OPEN). "run" says what was simulated:
 "model" is the real-number loop model with parameters from transistor benches at the same corner,
 "extracted VCO" is the drawn VCO core extracted with capacitance only and every other block a
 schematic with estimated wire loads, "schematic" is a schematic alone. The whole-circuit runs are
@@ -51,18 +51,18 @@ not measured, and a stretch row is judged but gates nothing.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 | run | state |
 |---|---|---|---|---|---|---|---|
-| control voltage that gives 742.5 MHz on the band that the band search selects at the corner's temperature (`vco_tune.vctrl_cal_v`, locked) | ≥ 0.5 and ≤ 1.2 V | 0.8406 | 0.7782 | 0.7728 | 0.93 | extracted VCO | met |
-| control voltage that gives 742.5 MHz on the same band after the temperature moves to the opposite extreme (from 27 C, to both) (`vco_tune.vctrl_moved_v`, locked) | ≥ 0.5 and ≤ 1.2 V | 0.8493, 0.8596 | 0.6726 | 0.8855 | 0.8736 | extracted VCO | met |
-| VCO start-up from its latched state and from a supply ramp, to eight phases in order (`vco_start.start_ns`, locked) | ≤ 100 ns | 2.16, 10.27 | 1.479, 10.38 | 2.522, 10.74 | 3.197, 10.25 | extracted VCO | met |
-| up/down mismatch over 0.5 to 1.2 V output, at the lowest, middle and highest trim codes (`cp_match.mismatch_pct`, locked) | ≤ 3 % | 0.04026 to 1.202 (90 values over 30 samples) | 0.04033 to 1.442 (90 values over 30 samples) | 0.0488 to 1.068 (90 values over 30 samples) | 0.04886 to 1.055 (90 values over 30 samples) | schematic | met |
-| phase margin of the unity-gain replica amplifier with its real load (`cp_amp_ac.pm_deg`, locked) | ≥ 60 deg | 80.68 to 81.29 (3 values) | 81.66 to 82.18 (3 values) | 81.66 to 82.39 (3 values) | 79.2 to 79.84 (3 values) | schematic | met |
-| locked phase slew after calibration, mean of a rising and a falling phase step (`slew.slew_muis`, locked) | ≥ 0.4 and ≤ 0.62 MUI/s | 0.484 | 0.4817 | 0.4987 | 0.5146 | transistors, extracted VCO, and the model | met |
+| control voltage that gives 742.5 MHz on the band that the band search selects at the corner's temperature (`vco_tune.vctrl_cal_v`, locked) | ≥ 0.5 and ≤ 1.2 V | 0.841 | 0.7483 | 0.7949 | 0.9312 | extracted VCO | met |
+| control voltage that gives 742.5 MHz on the same band after the temperature moves to the opposite extreme (from 27 C, to both) (`vco_tune.vctrl_moved_v`, locked) | ≥ 0.5 and ≤ 1.2 V | 0.8475, 0.853 | 0.6352 | 0.9211 | 0.8826 | extracted VCO | met |
+| VCO start-up from its latched state and from a supply ramp, to eight phases in order (`vco_start.start_ns`, locked) | ≤ 100 ns | 2.937, 10.57 | 1.926, 10.65 | 4.144, 10.28 | 4.07, 10 | extracted VCO | met |
+| up/down mismatch over 0.5 to 1.2 V output, at the lowest, middle and highest trim codes (`cp_match.mismatch_pct`, locked) | ≤ 3 % | 0.03523 to 1.589 (90 values over 30 samples) | 0.0312 to 1.911 (90 values over 30 samples) | 0.0446 to 1.402 (90 values over 30 samples) | 0.05135 to 1.387 (90 values over 30 samples) | schematic | met |
+| phase margin of the unity-gain replica amplifier with its real load (`cp_amp_ac.pm_deg`, locked) | ≥ 60 deg | 80.68 to 81.29 (3 values) | 81.65 to 82.18 (3 values) | 81.66 to 82.4 (3 values) | 79.2 to 79.84 (3 values) | schematic | met |
+| locked phase slew after calibration, mean of a rising and a falling phase step (`slew.slew_muis`, locked) | ≥ 0.4 and ≤ 0.62 MUI/s | 0.4847 | 0.505 | 0.4911 | 0.5178 | transistors, extracted VCO, and the model | met |
 | sampling errors over the run, scrambled PRBS and pathological patterns (`loop.errors`, locked) | ≤ 0 bits | 0 | 0 | 0 | 0 | transistors, extracted VCO | met |
-| deterministic recovered-clock jitter, noiseless transient (`loop.dj_ui`, locked) | ≤ 0.1 UI p-p | 0.016 |  |  |  | transistors, extracted VCO | met |
-| supply current while locked, from the transient (`loop.idd_ma`, locked) | ≤ 6 mA | 2.714 |  |  |  | transistors, extracted VCO | met |
-| locked phase slew at the same corner and codes (`slew.slew_error_pct`, locked) | ≤ 15 % | 12.07 | 7.31 | 2.37 | 2.4 | transistors, extracted VCO, and the model | met |
-| jitter-transfer 3 dB point at 0.2 UI p-p input, output jitter taken at the modulation frequency (`model.f3db_mhz`, locked) | ≥ 1.1 and ≤ 1.8 MHz | 1.425 | 1.416 | 1.436 | 1.399 | model | met |
-| time for a 0.5 UI phase step to settle within 0.05 UI (`model.settle_us`, locked) | ≤ 1.5 us | 0.8245 | 0.8482 | 0.8461 | 0.7626 | model | met |
+| deterministic recovered-clock jitter, noiseless transient (`loop.dj_ui`, locked) | ≤ 0.1 UI p-p | 0.0112 |  |  |  | transistors, extracted VCO | met |
+| supply current while locked, from the transient (`loop.idd_ma`, locked) | ≤ 6 mA | 2.716 |  |  |  | transistors, extracted VCO | met |
+| locked phase slew at the same corner and codes (`slew.slew_error_pct`, locked) | ≤ 15 % | 5.33 | 1.35 | 1.11 | 6.92 | transistors, extracted VCO, and the model | met |
+| jitter-transfer 3 dB point at 0.2 UI p-p input, output jitter taken at the modulation frequency (`model.f3db_mhz`, locked) | ≥ 1.1 and ≤ 1.8 MHz | 1.437 | 1.399 | 1.438 | 1.452 | model | met |
+| time for a 0.5 UI phase step to settle within 0.05 UI (`model.settle_us`, locked) | ≤ 1.5 us | 0.8447 | 0.8111 | 0.8765 | 0.741 | model | met |
 | failures of the self-checking bench (`cal_bench.failures`, locked) | ≤ 0 | 0 |  |  |  | RTL | met |
 | outputs unknown after reset (`cal_reset.unknown_outputs`, locked) | ≤ 0 | 0 |  |  |  | RTL | met |
 | clock period at which the flow closes (`cal_flow.period_ns`, locked) | ≤ 10 ns | 6.5 |  |  |  | routed netlist | met |
@@ -70,43 +70,47 @@ not measured, and a stretch row is judged but gates nothing.
 | worst setup slack, slow and fast corners (`cal_flow.setup_slack_ns`, locked) | ≥ 0 ns | 0.5684 |  |  |  | routed netlist | met |
 | worst hold slack, slow and fast corners (`cal_flow.hold_slack_ns`, locked) | ≥ 0 ns | 0.1074 |  |  |  | routed netlist | met |
 | violations left after detailed routing (`cal_flow.route_violations`, locked) | ≤ 0 | 0 |  |  |  | routed netlist | met |
-| slew within 10% of 0.5 MUI/s (`slew.slew_muis`, locked) | ≥ 0.45 and ≤ 0.55 MUI/s | 0.484 | 0.4817 | 0.4987 | 0.5146 | transistors, extracted VCO, and the model | met (stretch) |
-| jitter peaking (`model.peaking_db`, locked) | ≤ 0.1 dB | 0.006 | 0.0045 | 0.0038 | 0.0087 | model | met (stretch) |
-| jitter-transfer 3 dB point at 0.2 UI p-p after the temperature moves to the opposite extreme, band and trim kept (`model_moved.f3db_moved_mhz`) | ≥ 1.1 and ≤ 1.8 MHz | 1.411, 1.408 | 1.489 | 1.304 | 1.583 | model | met |
-| cycle slips over a full pathological line started 100 ppm off, at both signs and two integral enable phases (`model.path_slips`) | ≤ 0 slips | 4 | 10 | 8 | 0 | model | missed, pending |
+| slew within 10% of 0.5 MUI/s (`slew.slew_muis`, locked) | ≥ 0.45 and ≤ 0.55 MUI/s | 0.4847 | 0.505 | 0.4911 | 0.5178 | transistors, extracted VCO, and the model | met (stretch) |
+| jitter peaking (`model.peaking_db`, locked) | ≤ 0.1 dB | 0.0071 | 0.005 | 0.0035 | 0.0076 | model | met (stretch) |
+| jitter-transfer 3 dB point at 0.2 UI p-p after the temperature moves to the opposite extreme, band and trim kept (`model.f3db_moved_mhz`) | ≥ 1.1 and ≤ 1.8 MHz | 1.384, 1.444 | 1.528 | 1.133 | 1.47 | model | met |
+| cycle slips over a full pathological line started 100 ppm off, at both signs and two integral enable phases (`model.path_slips`) | ≤ 0 slips | 8 | 6 | 4 | 0 | model | missed, pending |
 | data that arrives after a gap with vint moved 600 ppm off at either sign, 450 ppm off at either sign, or leaked for the equivalent of 2 s; cal_done high through the arrival and the locked segments and no slip once locked, in every case (`model.late_locked`) | ≥ 1 | 1 | 1 | 1 | 1 | model | met |
 | cycle slips over four check-field lines (PLL words with blanking, timing references and CRC) started 60 ppm off the tracked state, at both signs (`model.service_slips`) | ≤ 0 slips | 0 | 0 | 0 | 0 | model | met |
-| check-field lines arriving after a gap with vint 480 ppm off, at both signs; lines after the first with a slip or with cal_done low (`model.acquire_unlocked_lines`) | ≤ 0 lines | 4 | 5 | 5 | 2 | model | missed, pending |
+| check-field lines arriving after a gap with vint 480 ppm off, at both signs; lines after the first with a slip or with cal_done low (`model.acquire_unlocked_lines`) | ≤ 0 lines | 4 | 4 | 4 | 2 | model | missed, pending |
 | vint moved 600 ppm off at either sign while data is absent, so cal_done drops and the pull repeats; the fewer drops of the two cases (`model.late_cal_drops`) | ≥ 1 drops | 1 | 1 | 1 | 1 | model | met |
 | up/down mismatch over 0.5 to 1.2 V output at trim 0, 16 and 31, a third of the specification's 3 %, so that random mismatch has the rest (`cp_match.mismatch_pct`) | ≤ 1 % | 0.04408 to 0.2754 (3 values) | 0.04179 to 0.3712 (3 values) | 0.04083 to 0.3455 (3 values) | 0.04917 to 0.2637 (3 values) | schematic | met |
-| net charge error per event under alternating decisions, as a share of one integral event (`cp_pulse.error_pct`) | ≤ 5 % | 0.556 | 1.299 | 2.128 | 1.283 | schematic | met |
-| phase margin of the buffer that holds the integral cells' idle node, with its 20 pF (`cp_amp_ac.pm_dump_deg`) | ≥ 60 deg | 80.2 to 80.84 (3 values) | 81.22 to 81.78 (3 values) | 81.22 to 81.99 (3 values) | 78.64 to 79.32 (3 values) | schematic | met |
+| up/down mismatch of the integral output over 0.5 to 1.2 V at trim 0, 16 and 31 (`cp_match.int_mismatch_pct`) | ≤ 3 % | 0.03296 to 1.385 (90 values over 30 samples) | 0.04563 to 1.906 (90 values over 30 samples) | 0.04671 to 1.16 (90 values over 30 samples) | 0.05461 to 1.15 (90 values over 30 samples) | schematic | met |
+| up/down mismatch of the integral output over 0.5 to 1.2 V at trim 0, 16 and 31, a third of the specification's 3 %, so that random mismatch has the rest (`cp_match.int_mismatch_pct`) | ≤ 1 % | 0.05119 to 0.19 (3 values) | 0.03459 to 0.1742 (3 values) | 0.04459 to 0.1885 (3 values) | 0.05803 to 0.2031 (3 values) | schematic | met |
+| net charge error per event under alternating decisions, as a share of one integral event, at vint 0.5, 0.85 and 1.2 V and trim 0, 16 and 31 (`cp_pulse.error_pct`) | ≤ 5 % | 6.788 | 9.231 | 6.214 | 3.603 | schematic | missed, pending |
+| phase margin of the buffer that holds the integral cells' idle node, with its 20 pF (`cp_amp_ac.pm_dump_deg`) | ≥ 60 deg | 80.2 to 80.85 (3 values) | 81.22 to 81.78 (3 values) | 81.22 to 81.99 (3 values) | 78.64 to 79.33 (3 values) | schematic | met |
 | replica amplifier's vref against vint at 0.5, 0.85 and 1.2 V, pump idle at trim 16 (`cp_amp_ac.follow_mv`) | ≤ 0.5 mV | 0.02515 to 0.1402 (3 values) | 0.03998 to 0.1839 (3 values) | 0.05746 to 0.3218 (3 values) | 0.003822 to 0.157 (3 values) | schematic | met |
-| pump-step slew with band and trim from the corner kept after the temperature moves to the opposite extreme (`slew_moved.slew_moved_muis`) | ≥ 0.4 and ≤ 0.62 MUI/s | 0.4971, 0.4868 | 0.5453 | 0.4538 | 0.5134 | schematic pump, extracted VCO | met |
-| integral slope at the VCO, Kvco x 0.5 x integral current at the enable duty / C_int, at the corner and after the move (`slew_moved.integral_slope_hz_s`) | ≤ 1e+11 Hz/s | 4.184e+10 to 4.585e+10 (3 values) | 3.575e+10, 3.655e+10 | 3.376e+10, 3.281e+10 | 5.597e+10, 6.28e+10 | schematic pump, extracted VCO | met |
+| pump-step slew with band and trim from the corner kept after the temperature moves to the opposite extreme (`slew_moved.slew_moved_muis`) | ≥ 0.4 and ≤ 0.62 MUI/s | 0.4915, 0.4934 | 0.5681 | 0.4288 | 0.5082 | schematic pump, extracted VCO | met |
+| integral slope at the VCO, Kvco x 0.5 x integral current at the enable duty / C_int, at the corner and after the move (`slew_moved.integral_slope_hz_s`) | ≤ 1e+11 Hz/s | 4.163e+10 to 4.46e+10 (3 values) | 3.638e+10, 3.783e+10 | 3.296e+10, 3.09e+10 | 5.478e+10, 6.071e+10 | schematic pump, extracted VCO | met |
 | leakage into vint with every path off (`lf_hold.leak_pa`) | ≤ 10 pA | 0.1374 | 0.01083 | 1.745 | 1.939 | schematic | met |
-| 20 mV beyond the 3 sigma offset resolved to full swing within half a VCO period (`strongarm.resolve_ps`) | ≤ 673 ps | 303.8 | 385.7 | 420.2 | 260.3 | schematic | met |
-| 20 mV beyond the 3 sigma offset resolved to full swing within half a VCO period in every sample (`strongarm.resolve_ps`) | ≤ 673 ps | 302.5 to 312.6 (30 samples) | 381.8 to 397.8 (30 samples) | 419.6 to 435.4 (30 samples) | 259.7 to 266.9 (30 samples) | schematic | met |
-| kickback into the 100 ohm and 0.3 pF input (`strongarm.kickback_mv`) | ≤ 10 mV | 6.58 | 5.547 | 5.673 | 7.514 | schematic | met |
+| proportional resistance times the ripple capacitor, from the 63 % point of a current step into vctrl with vref held (`lf_rc.rc_ns`) | ≤ 0.3 ns | 0.1556 | 0.1938 | 0.2038 | 0.121 | schematic | met |
+| 20 mV beyond the 3 sigma offset resolved to full swing within half a VCO period (`strongarm.resolve_ps`) | ≤ 673 ps | 309.2 | 400.6 | 430.1 | 263.9 | schematic | met |
+| 20 mV beyond the 3 sigma offset resolved to full swing within half a VCO period in every sample (`strongarm.resolve_ps`) | ≤ 673 ps | 306.8 to 321.6 (30 samples) | 394.9 to 419.1 (30 samples) | 425.4 to 449.3 (30 samples) | 261.9 to 273.2 (30 samples) | schematic | met |
+| kickback into the 100 ohm and 0.3 pF input (`strongarm.kickback_mv`) | ≤ 10 mV | 6.194 | 5.125 | 5.177 | 7.1 | schematic | met |
 | input-referred offset, mean of the thresholds after a high and after a low decision, mean and 3 sigma (`strongarm_offset.offset_mv`) | ≥ -25 and ≤ 25 mV | -16.24, 14.31 | -16.19, 14.21 | -17.03, 15.31 | -15.94, 14.02 | schematic | met |
 | the integral path is enabled one VCO cycle in 21, so a pathological line's decisions, one every ten cycles, meet it (`div8.int_en_cycles`) | ≥ 20.5 and ≤ 21.5 cycles | 21 | 21 | 21 | 21 | schematic | met |
 | divides by eight at twice the VCO rate, above the highest band of the drawn VCO at every corner (`div8.ratio_fast`) | ≥ 7.9 and ≤ 8.1 | 8 | 8 | 8 | 8 | schematic | met |
-| control voltage that gives 742.5 MHz on the band selected at the preset, inside the coverage window (`vco_tune.vctrl_cal_v`) | ≥ 0.6 and ≤ 1.1 V | 0.8406 | 0.7782 | 0.7728 | 0.93 | extracted VCO | met |
-| control voltage that gives 742.5 MHz on the same band after the move to the opposite temperature extreme, inside the coverage window (`vco_tune.vctrl_moved_v`) | ≥ 0.6 and ≤ 1.1 V | 0.8493, 0.8596 | 0.6726 | 0.8855 | 0.8736 | extracted VCO | met |
-| V-to-I gain at 0.45 and 1.25 V against its gain at the preset, the larger difference (`vco_vtoi.vtoi_spread_pct`) | ≤ 25 % | 7.711 | 8.657 | 4.185 | 11.79 | extracted VCO | met |
-| largest frequency step between neighbouring band codes around the selected band; a step that does not rise prints negative and fails (`vco_tune.band_step_pct`) | ≤ 6 % | 3.94 | 2.24 | 2.25 | 4.59 | extracted VCO | met |
-| start-up from the latched state and from a supply ramp, to eight phases in order (`vco_start.start_ns`) | ≤ 100 ns | 1.424 to 10.57 (60 values over 30 samples) | 0.9122 to 10.73 (60 values over 30 samples) | 1.385 to 10.9 (60 values over 30 samples) | 2.141 to 10.35 (60 values over 30 samples) | extracted VCO | met |
-| largest step error of the band DAC's current between neighbouring codes, against the mean step; half an LSB keeps every step rising (`vco_band_dac.dnl_max`) | ≤ 0.5 LSB | 0.08027 to 0.2417 (30 samples) | 0.1581 to 0.2818 (30 samples) | 0.1618 to 0.2508 (30 samples) | 0.06531 to 0.2214 (30 samples) | extracted VCO | met |
-| start frequency at the model's band, trim and vint, against 742.5 MHz, before any secant step (`loop.start_ppm_model`) | ≥ -1000 and ≤ 1000 ppm | -415.6 | -282.5 | 207.4 | -213.5 | transistors, extracted VCO | met |
-| start frequency at the model's band, trim and vint, against 742.5 MHz, before any secant step (`slew.start_ppm_model`) | ≥ -1000 and ≤ 1000 ppm | -415.6 | -282.5 | 207.4 | -213.5 | transistors, extracted VCO, and the model | met |
+| control voltage that gives 742.5 MHz on the band selected at the preset, inside the coverage window (`vco_tune.vctrl_cal_v`) | ≥ 0.6 and ≤ 1.1 V | 0.841 | 0.7483 | 0.7949 | 0.9312 | extracted VCO | met |
+| control voltage that gives 742.5 MHz on the same band after the move to the opposite temperature extreme, inside the coverage window (`vco_tune.vctrl_moved_v`) | ≥ 0.6 and ≤ 1.1 V | 0.8475, 0.853 | 0.6352 | 0.9211 | 0.8826 | extracted VCO | met |
+| V-to-I gain at 0.45 and 1.25 V against its gain at the preset, the larger difference (`vco_vtoi.vtoi_spread_pct`) | ≤ 25 % | 4.659 | 14.78 | 7.675 | 8.214 | extracted VCO | met |
+| largest frequency step between neighbouring band codes around the selected band; a step that does not rise prints negative and fails (`vco_tune.band_step_pct`) | ≤ 6 % | 4.05 | 2.31 | 2.52 | 4.7 | extracted VCO | met |
+| largest mean error of ck90, ck180 and ck270 rising edges against a quarter, half and three quarters of the period after ck0 (`loop.quad_error_ps`) | ≤ 10 ps | 2.67 | 3.16 | 2.97 | 2.96 | transistors, extracted VCO | met |
+| start-up from the latched state and from a supply ramp, to eight phases in order (`vco_start.start_ns`) | ≤ 100 ns | 1.4 to 10.6 (60 values over 30 samples) | 0.9392 to 10.72 (60 values over 30 samples) | 1.611 to 10.36 (60 values over 30 samples) | 2.47 to 10.49 (60 values over 30 samples) | extracted VCO | met |
+| largest step error of the band DAC's current between neighbouring codes, against the mean step; half an LSB keeps every step rising (`vco_band_dac.dnl_max`) | ≤ 0.5 LSB | 0.09137 to 0.2257 (30 samples) | 0.1684 to 0.2778 (30 samples) | 0.1628 to 0.2585 (30 samples) | 0.07144 to 0.2051 (30 samples) | extracted VCO | met |
+| start frequency at the model's band, trim and vint, against 742.5 MHz, before any secant step (`loop.start_ppm_model`) | ≥ -1000 and ≤ 1000 ppm | -315.2 | 325.6 | -24.43 | -60.8 | transistors, extracted VCO | met |
+| start frequency at the model's band, trim and vint, against 742.5 MHz, before any secant step (`slew.start_ppm_model`) | ≥ -1000 and ≤ 1000 ppm | -315.2 | 325.6 | -24.43 | -60.8 | transistors, extracted VCO, and the model | met |
 
 The drawn VCO core alone, from its own configuration (DRC, LVS, extraction and the bench below;
 the run's verdict was PASS):
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 | run | state |
 |---|---|---|---|---|---|---|---|
-| the ring runs on the lowest band with vctrl at 0 V, from the band current alone, so the calibration always has a clock (`vco_ring.floor_mhz`) | ≥ 100 MHz | 203.5 | 254.7 | 265.4 | 147.8 | extracted VCO | met |
-| the highest band at the preset stays within 1.5 times 742.5 MHz; the divider is shown to work at twice that rate (`vco_ring.top_mhz`) | ≤ 1114 MHz | 943.6 | 770 | 799.6 | 981 | extracted VCO | met |
+| the ring runs on the lowest band with vctrl at 0 V, from the band current alone, so the calibration always has a clock (`vco_ring.floor_mhz`) | ≥ 100 MHz | 217.3 | 269 | 274.1 | 155.7 | extracted VCO | met |
+| the highest band at the preset stays within 1.5 times 742.5 MHz; the divider is shown to work at twice that rate (`vco_ring.top_mhz`) | ≤ 1114 MHz | 949.9 | 781.1 | 813.9 | 986.9 | extracted VCO | met |
 
 ## Curves
 

@@ -638,6 +638,8 @@ own model bench (`RUN=build/signoff/retimer`), so the recipe's simulating line i
 in CI. And every `loop`, `slew` and `model` run and `make cal` verilated the same model and FSM
 for itself (about 45 s of one thread each, thirteen times); `make model` now builds it once
 before the sign-off, and a bench refuses a binary that is missing or older than its sources.
+The clean-clone run at 789e556 then took 65.2 min (3911 s): `loop` and `slew` started at 5.0 min,
+their preambles took 8.6 min against 10.6, and the faults 36 s against 215.
 
 ## Customer's model commands as written
 
