@@ -102,7 +102,7 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - serious
      - Budget the change of Kvco * Icp * R after the move within the slew window; a project row for the
        model's 3 dB point at the opposite temperature with band and trim kept.
-     - Project row model_moved_bandwidth (``model_moved.f3db_moved_mhz``)
+     - Project row model_moved_bandwidth (``model.f3db_moved_mhz``)
      - runs
    * - R13
      - Data absent for seconds after calibration lets vint leak away, so the loop can't pull in when
