@@ -1,4 +1,4 @@
-* VCO start-up from the latched state and from a supply ramp
+* VCO start-up from the latched state at the reset codes (band 8, vctrl 0 V) and from a supply ramp
 
 * cp_bias is not a library cell, so signoff does not supply it. The pump's file brings it in.
 .include $ROOT/cells/cp.spice
@@ -6,7 +6,8 @@
 * Each copy's VCO is biased as in the core, through its own copy of the pump's bias cell
 * with 20 uA into the master.
 
-* copy a: latched, each true node equal to its complement, alternating around the ring
+* copy a: latched at the reset codes, band 8 and vctrl 0 V, each true node equal to its complement,
+* alternating around the ring
 vsup_a vdd_a 0 {vdd}
 vctl_a vctrl_a 0 0
 ibias_src_a vdd_a ibias_in_a 20u

@@ -53,7 +53,7 @@ not measured, and a stretch row is judged but gates nothing.
 |---|---|---|---|---|---|---|---|
 | control voltage that gives 742.5 MHz on the band that the band search selects at the corner's temperature (`vco_tune.vctrl_cal_v`, locked) | ≥ 0.5 and ≤ 1.2 V | 0.841 | 0.7483 | 0.7949 | 0.9312 | extracted VCO | met |
 | control voltage that gives 742.5 MHz on the same band after the temperature moves to the opposite extreme (from 27 C, to both) (`vco_tune.vctrl_moved_v`, locked) | ≥ 0.5 and ≤ 1.2 V | 0.8475, 0.853 | 0.6352 | 0.9211 | 0.8826 | extracted VCO | met |
-| VCO start-up from its latched state and from a supply ramp, to eight phases in order (`vco_start.start_ns`, locked) | ≤ 100 ns | 2.937, 10.57 | 1.926, 10.65 | 4.144, 10.28 | 4.07, 10 | extracted VCO | met |
+| VCO start-up from its latched state at the reset codes (band 8, vctrl 0 V) and from a supply ramp, to eight phases in order (`vco_start.start_ns`, locked) | ≤ 100 ns | 2.937, 10.57 | 1.926, 10.65 | 4.144, 10.28 | 4.07, 10 | extracted VCO | met |
 | up/down mismatch over 0.5 to 1.2 V output, at the lowest, middle and highest trim codes (`cp_match.mismatch_pct`, locked) | ≤ 3 % | 0.03523 to 1.589 (90 values over 30 samples) | 0.0312 to 1.911 (90 values over 30 samples) | 0.0446 to 1.402 (90 values over 30 samples) | 0.05135 to 1.387 (90 values over 30 samples) | schematic | met |
 | phase margin of the unity-gain replica amplifier with its real load (`cp_amp_ac.pm_deg`, locked) | ≥ 60 deg | 80.68 to 81.29 (3 values) | 81.65 to 82.18 (3 values) | 81.66 to 82.4 (3 values) | 79.2 to 79.84 (3 values) | schematic | met |
 | locked phase slew after calibration, mean of a rising and a falling phase step (`slew.slew_muis`, locked) | ≥ 0.4 and ≤ 0.62 MUI/s | 0.4847 | 0.505 | 0.4911 | 0.5178 | transistors, extracted VCO, and the model | met |
@@ -99,10 +99,17 @@ not measured, and a stretch row is judged but gates nothing.
 | V-to-I gain at 0.45 and 1.25 V against its gain at the preset, the larger difference (`vco_vtoi.vtoi_spread_pct`) | ≤ 25 % | 4.659 | 14.78 | 7.675 | 8.214 | extracted VCO | met |
 | largest frequency step between neighbouring band codes around the selected band; a step that does not rise prints negative and fails (`vco_tune.band_step_pct`) | ≤ 6 % | 4.05 | 2.31 | 2.52 | 4.7 | extracted VCO | met |
 | largest mean error of ck90, ck180 and ck270 rising edges against a quarter, half and three quarters of the period after ck0 (`loop.quad_error_ps`) | ≤ 10 ps | 2.67 | 3.16 | 2.97 | 2.96 | transistors, extracted VCO | met |
-| start-up from the latched state and from a supply ramp, to eight phases in order (`vco_start.start_ns`) | ≤ 100 ns | 1.4 to 10.6 (60 values over 30 samples) | 0.9392 to 10.72 (60 values over 30 samples) | 1.611 to 10.36 (60 values over 30 samples) | 2.47 to 10.49 (60 values over 30 samples) | extracted VCO | met |
+| start-up from the latched state at the reset codes (band 8, vctrl 0 V) and from a supply ramp, to eight phases in order (`vco_start.start_ns`) | ≤ 100 ns | 1.4 to 10.6 (60 values over 30 samples) | 0.9392 to 10.72 (60 values over 30 samples) | 1.611 to 10.36 (60 values over 30 samples) | 2.47 to 10.49 (60 values over 30 samples) | extracted VCO | met |
 | largest step error of the band DAC's current between neighbouring codes, against the mean step; half an LSB keeps every step rising (`vco_band_dac.dnl_max`) | ≤ 0.5 LSB | 0.09137 to 0.2257 (30 samples) | 0.1684 to 0.2778 (30 samples) | 0.1628 to 0.2585 (30 samples) | 0.07144 to 0.2051 (30 samples) | extracted VCO | met |
 | start frequency at the model's band, trim and vint, against 742.5 MHz, before any secant step (`loop.start_ppm_model`) | ≥ -1000 and ≤ 1000 ppm | -315.2 | 325.6 | -24.43 | -60.8 | transistors, extracted VCO | met |
 | start frequency at the model's band, trim and vint, against 742.5 MHz, before any secant step (`slew.start_ppm_model`) | ≥ -1000 and ≤ 1000 ppm | -315.2 | 325.6 | -24.43 | -60.8 | transistors, extracted VCO, and the model | met |
+
+The ring also has a static state in which each node equals its complement. The ring starts from it
+at the reset codes (band 8, vctrl 0 V), where it powers up. At band 15 with vctrl 1.2 V it stays in
+that state and does not start (tt_1v80_27, ss_1v62_85, ff_1v98_85), and at ss_1v62_85 it also stays
+there at band 8 with vctrl 0.86 V or more. These states come from 50 ns runs of the extracted VCO in
+the core with its real loads, which are not part of the sign-off run; the start-up rows run the
+reset codes alone.
 
 The drawn VCO core alone, from its own configuration (DRC, LVS, extraction and the bench below;
 the run's verdict was PASS):
