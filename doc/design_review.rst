@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and a second reading of the plan and the specification added
 three cases (R11 to R13). A review of the first cut, with its benches run at crossings of the ranges,
 added R14 to R21. A review of the model and the calibration logic added R22 to R28, and a review of the transistor cells, the
-plain decks and the drawn VCO added R29 to R33, and the work on it R34 and R35. Each row gives the failing case, its severity, the fix, and the test or run
+plain decks and the drawn VCO added R29 to R33, the work on it R34, and the start-up rows' conditions R35. Each row gives the failing case, its severity, the fix, and the test or run
 that covers it. "Open" means the covering test is not built yet and the case stands in the pending list.
 
 .. list-table::
@@ -293,8 +293,8 @@ that covers it. "Open" means the covering test is not built yet and the case sta
      - Project row lf_rc (``lf_rc.rc_ns``); the planted fault that doubles R leaves it
      - runs
    * - R35
-     - The start-up rows named no codes; the ring's static state holds at band 15 with vctrl 1.2 V.
+     - The start-up rows named no codes, but the ring's static state holds at band 15 and vctrl 1.2 V.
      - minor
-     - Documents only: rows and datasheet name the reset codes (band 8, vctrl 0 V).
+     - The rows and the datasheet name the reset codes (band 8, vctrl 0 V).
      - Rows vco_startup and vco_startup_mismatch
      - runs

@@ -77,13 +77,13 @@ CONDITIONS = """\
 """
 
 
-# below the results table, beside the two start-up rows (vco_start.start_ns)
+# start-up conditions, under the results table
 STARTUP = """\
 The ring also has a static state in which each node equals its complement. The ring starts from it
 at the reset codes (band 8, vctrl 0 V), where it powers up. At band 15 with vctrl 1.2 V it stays in
 that state and does not start (tt_1v80_27, ss_1v62_85, ff_1v98_85), and at ss_1v62_85 it also stays
 there at band 8 with vctrl 0.86 V or more. These states come from 50 ns runs of the extracted VCO in
-the core with its real loads, which are not part of the sign-off run; the start-up rows run the
+the core with its real loads, which are not part of the sign-off run. The start-up rows run the
 reset codes alone.
 """
 
